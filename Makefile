@@ -1,0 +1,67 @@
+# ------------------------------------------------------------------------------
+# Makefile    MANOR build, main run and checks
+# ------------------------------------------------------------------------------
+
+BUILD   := build
+VENV    := $(BUILD)/venv
+PYTHON  := $(VENV)/bin/python
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL     := rtl/manor_cal.sv rtl/manor_cal_cosim.sv
+VVP     := $(BUILD)/rtl/manor_cal.vvp
+
+# post scripts call python3, which must be the venv's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: all deps gmid rtl whole test check clean
+
+# ------------------------------------------------------------------------------
+# Main job: build, then the whole circuit at the typical corner
+# ------------------------------------------------------------------------------
+
+all: deps gmid rtl whole
+
+whole: rtl
+	signoff sim signoff/manor.toml whole --corner typ
+
+# ------------------------------------------------------------------------------
+# Tools and packages
+# ------------------------------------------------------------------------------
+
+deps: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	@if ! /usr/bin/python3 -c 'import ensurepip, venv' 2>/dev/null; then \
+	    apt-get update -q && apt-get install -y -q python3-venv; fi
+	@for tool in ngspice iverilog vvp signoff; do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	/usr/bin/python3 -m venv $(VENV)
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Sources
+# ------------------------------------------------------------------------------
+
+gmid: deps
+	$(PYTHON) tools/gmid/tables.py
+
+rtl: $(VVP)
+
+$(VVP): $(RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $(RTL)
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+test: deps rtl
+	$(PYTHON) -m pytest -q tests
+
+check: test
+	@for config in $(CONFIGS); do \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; done
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,25 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# whole.py    Errors of the whole-circuit run
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+from manor.decisions import judge  # noqa: E402
+from manor.waveform import read_wrdata  # noqa: E402
+
+folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+vdd = float(os.environ["SIGNOFF_VDD"])
+data = read_wrdata(folder / "whole.txt")
+settings = read_wrdata(folder / "whole_settings.txt")
+target, test = int(round(settings[0, 1])), bool(round(settings[1, 1]))
+
+t, carrier, gate, div64 = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+band = data[:, 4:10]
+errors, notes = judge(t, carrier, gate, div64, band, target, test=test, vdd=vdd)
+for note in notes:
+    print(f"# {note}")
+print(f"errors = {errors}")

@@ -1,0 +1,118 @@
+MANOR whole circuit from enable to two search decisions in test mode
+* ------------------------------------------------------------------------------
+* whole.sp    Enable, start-up and two test-mode decisions
+* ------------------------------------------------------------------------------
+
+.include ../spice/manor.spice
+
+.param target_word = 1060
+.csparam target_word = {target_word}
+
+* ------------------------------------------------------------------------------
+* Supplies and bias current
+* ------------------------------------------------------------------------------
+
+vdd       vdd      0  {vdd}
+vload     vdd_load 0  {vdd}
+
+* 100 uA reference with 1 Mohm output resistance and pin capacitance
+iibias    vdd      ibias  100u
+ribias    vdd      ibias  1meg
+cibias    ibias    0      1p
+
+* ------------------------------------------------------------------------------
+* Pins driven through a source impedance
+* ------------------------------------------------------------------------------
+
+vref      ref_src  0  pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
+rref      ref_src  ref  50
+cref      ref      0    20f
+
+ven       en_src   0  pwl(0 0 10n 0 10.1n {vdd})
+ren       en_src   en   50
+cen       en       0    20f
+
+vtest     test_src 0  {vdd}
+rtest     test_src test 1k
+
+* loop filter output held at mid-rail
+vvtune    vtune_src 0  {vdd/2}
+rvtune    vtune_src vtune 2k
+
+* target word, one pin a bit
+vtarget0  t0  0  {vdd*(floor(target_word/1)    - 2*floor(target_word/2))}
+vtarget1  t1  0  {vdd*(floor(target_word/2)    - 2*floor(target_word/4))}
+vtarget2  t2  0  {vdd*(floor(target_word/4)    - 2*floor(target_word/8))}
+vtarget3  t3  0  {vdd*(floor(target_word/8)    - 2*floor(target_word/16))}
+vtarget4  t4  0  {vdd*(floor(target_word/16)   - 2*floor(target_word/32))}
+vtarget5  t5  0  {vdd*(floor(target_word/32)   - 2*floor(target_word/64))}
+vtarget6  t6  0  {vdd*(floor(target_word/64)   - 2*floor(target_word/128))}
+vtarget7  t7  0  {vdd*(floor(target_word/128)  - 2*floor(target_word/256))}
+vtarget8  t8  0  {vdd*(floor(target_word/256)  - 2*floor(target_word/512))}
+vtarget9  t9  0  {vdd*(floor(target_word/512)  - 2*floor(target_word/1024))}
+vtarget10 t10 0  {vdd*(floor(target_word/1024) - 2*floor(target_word/2048))}
+rtarget0  t0  target0  1k
+rtarget1  t1  target1  1k
+rtarget2  t2  target2  1k
+rtarget3  t3  target3  1k
+rtarget4  t4  target4  1k
+rtarget5  t5  target5  1k
+rtarget6  t6  target6  1k
+rtarget7  t7  target7  1k
+rtarget8  t8  target8  1k
+rtarget9  t9  target9  1k
+rtarget10 t10 target10 1k
+
+* ------------------------------------------------------------------------------
+* MANOR
+* ------------------------------------------------------------------------------
+
+xdut vdd 0 ibias vtune ref en test
++ target0 target1 target2 target3 target4 target5 target6 target7 target8 target9 target10
++ carp carn div64 band0 band1 band2 band3 band4 band5 done
++ manor
+
+* ------------------------------------------------------------------------------
+* Loads
+* ------------------------------------------------------------------------------
+
+* next divider on the carrier, with a bias of its own
+iload     vdd_load ibias_load 100u
+xloadbias ibias_load vdd_load tail_load buf_load div_load vdd_load 0 bias
+xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
+
+* logic inputs and wiring on the digital outputs
+cdiv64    div64  0  10f
+cdone     done   0  10f
+cband0    band0  0  10f
+cband1    band1  0  10f
+cband2    band2  0  10f
+cband3    band3  0  10f
+cband4    band4  0  10f
+cband5    band5  0  10f
+
+* ------------------------------------------------------------------------------
+* Tank noise
+* ------------------------------------------------------------------------------
+
+* Seeded white current across the tank for start-up, 4kT/Rp over 250 GHz
+inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 2p 0 4u)
+
+* ------------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------------
+
+.control
+save v(xdut.xanalog.outp) v(xdut.xanalog.outn) v(xdut.gate) v(div64) v(done)
++ v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
+tran 2p 620n 0 2p
+let carrier = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
+let gate = v(xdut.gate)
+set wr_singlescale
+wrdata whole.txt carrier gate v(div64) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(done)
+let settings = vector(2)
+let settings[0] = target_word
+let settings[1] = 1
+wrdata whole_settings.txt settings
+.endc
+.end

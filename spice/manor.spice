@@ -1,0 +1,54 @@
+* ------------------------------------------------------------------------------
+* manor.spice    MANOR top level and its analog core
+* ------------------------------------------------------------------------------
+
+.include ../rtl/manor_cal_cosim.spice
+
+* ------------------------------------------------------------------------------
+* Analog core: bias, tank, pair, carrier path and divider chain
+* ------------------------------------------------------------------------------
+
+.subckt manor_analog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5
++ carp carn div64
+
+* bias
+xbias   ibias en ntail nbuf ndiv vdd vss                           bias
+
+* tank and pair
+xcoil   outp outn vdd                                               coil
+xcore   outp outn ntail vss                                         vco_core
+xarray  outp outn xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5 vss  cap_array
+xbank   xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5
++       band0 band1 band2 band3 band4 band5 vdd vss                 bank_switch
+xvar    outp outn vt vdd vss                                        varactor
+xmux    vtune park vt vdd vss                                       tune_mux
+
+* carrier path
+xbuf    outp outn carp carn nbuf vdd vss                            cml_buffer
+xdiv    carp carn half_p half_n ndiv vdd vss                        cml_div2
+xconv   half_p half_n div2 ndiv vdd vss                             cml2cmos
+
+* divide by 32 in five TSPC stages
+xtspc1  div2  div4  vdd vss                                         tspc_div2
+xtspc2  div4  div8  vdd vss                                         tspc_div2
+xtspc3  div8  div16 vdd vss                                         tspc_div2
+xtspc4  div16 div32 vdd vss                                         tspc_div2
+xtspc5  div32 div64 vdd vss                                         tspc_div2
+.ends manor_analog
+
+* ------------------------------------------------------------------------------
+* Top level, pins as in the datasheet
+* ------------------------------------------------------------------------------
+
+.subckt manor vdd vss ibias vtune ref en test
++ target0 target1 target2 target3 target4 target5 target6 target7 target8 target9 target10
++ carp carn div64 band0 band1 band2 band3 band4 band5 done
+
+xanalog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5 carp carn div64
++       manor_analog
+
+* gate is a verification output of the cosimulated logic
+xcal    ref en test target0 target1 target2 target3 target4 target5 target6 target7
++       target8 target9 target10 div64 band0 band1 band2 band3 band4 band5 park done gate
++       vdd vss manor_cal_cosim
+.ends manor
