@@ -6,7 +6,7 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL     := rtl/manor_cal.sv rtl/manor_cal_cosim.sv
+RTL     := rtl/manor_cal_cosim.sv rtl/manor_cal.sv
 VVP     := $(BUILD)/rtl/manor_cal.vvp
 
 # post scripts call python3, which must be the venv's
@@ -49,7 +49,7 @@ rtl: $(VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $(RTL)
+	iverilog -g2012 -Wall -s manor_cal_cosim -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
 # Checks

@@ -1,0 +1,47 @@
+# ------------------------------------------------------------------------------
+# frequency.py    Zero-crossing frequency and amplitude
+# ------------------------------------------------------------------------------
+
+import numpy as np
+
+
+def _window(t, v, t_start, t_stop):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape:
+        raise ValueError("t and v must be 1-D and of equal length")
+    if t.size < 2 or not np.all(np.diff(t) > 0):
+        raise ValueError("time must be strictly increasing")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError("NaN or infinite sample")
+
+    keep = np.ones(t.size, dtype=bool)
+    if t_start is not None:
+        keep &= t >= t_start
+    if t_stop is not None:
+        keep &= t <= t_stop
+    if not np.any(keep):
+        raise ValueError("no samples in the window")
+    return t[keep], v[keep]
+
+
+def rising_crossings(t, v, t_start=None, t_stop=None):
+    """Times where v passes from below zero to zero or above, interpolated."""
+    t, v = _window(t, v, t_start, t_stop)
+    index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
+    before, after = v[index], v[index + 1]
+    return t[index] - before * (t[index + 1] - t[index]) / (after - before)
+
+
+def zero_crossing_frequency(t, v, t_start=None, t_stop=None):
+    """Frequency in Hz over the whole periods between the first and last rising crossing."""
+    crossings = rising_crossings(t, v, t_start, t_stop)
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} rising crossings, at least 2 needed")
+    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def amplitude(t, v, t_start=None, t_stop=None):
+    """Half the peak-to-peak value in the window."""
+    t, v = _window(t, v, t_start, t_stop)
+    return 0.5 * (np.max(v) - np.min(v))

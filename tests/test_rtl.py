@@ -1,0 +1,35 @@
+# ------------------------------------------------------------------------------
+# test_rtl.py    Icarus run of the band search testbench
+# ------------------------------------------------------------------------------
+
+import re
+import subprocess
+
+from conftest import ROOT, require_tool
+
+SOURCES = [ROOT / "rtl" / "manor_cal.sv", ROOT / "tests" / "rtl" / "manor_cal_tb.sv"]
+
+
+def figure(name, text):
+    match = re.search(rf"^{name} = (\d+)$", text, re.M)
+    assert match, f"{name} missing from the testbench output"
+    return int(match.group(1))
+
+
+def test_manor_cal_tb(tmp_path):
+    require_tool("iverilog")
+    require_tool("vvp")
+    image = tmp_path / "manor_cal_tb.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0, build.stdout + build.stderr
+    assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
+
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
+    output = run.stdout + run.stderr
+    assert run.returncode == 0, output[-3000:]
+    assert "$finish called" in output, output[-3000:]
+    assert "FAIL" not in output and "ERROR" not in output, output[-5000:]
+    assert figure("failures", output) == 0
+    assert figure("unknown_outputs", output) == 0
+    assert figure("checks", output) >= 900
