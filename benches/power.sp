@@ -55,8 +55,14 @@ cdiv64    div64 0 10f
 * Run from a full-amplitude tank
 * ------------------------------------------------------------------------------
 
-.ic v(xdut.outp)={vdd+0.45} v(xdut.outn)={vdd-0.45}
+* The operating point carries the tank's peak current round the coil halves,
+* so the tank is at full amplitude a quarter period after the release.
+ikick     xdut.outn xdut.outp PWL(0 28m 2p 0)
 .csparam supply = {vdd}
+
+* The TSPC stages leave dynamic nodes floating at the operating point, so
+* every node gets a 100 Mohm shunt for the solver (1e10 was not enough at fast).
+.options rshunt=1e8
 
 .control
 save i(vdd) i(vibias)

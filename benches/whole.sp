@@ -5,8 +5,8 @@ MANOR whole circuit from enable to two search decisions in test mode
 
 .include ../spice/manor.spice
 
-.param target_word = 1060
-.csparam target_word = {target_word}
+.param target_word = 1060 test_mode = 1
+.csparam target_word = {target_word} test_mode = {test_mode}
 
 * ------------------------------------------------------------------------------
 * Supplies and bias current
@@ -32,7 +32,7 @@ ven       en_src   0  pwl(0 0 10n 0 10.1n {vdd})
 ren       en_src   en   50
 cen       en       0    20f
 
-vtest     test_src 0  {vdd}
+vtest     test_src 0  {vdd*test_mode}
 rtest     test_src test 1k
 
 * loop filter output held at mid-rail
@@ -95,24 +95,40 @@ cband5    band5  0  10f
 * Tank noise
 * ------------------------------------------------------------------------------
 
-* Seeded white current across the tank for start-up, 4kT/Rp over 250 GHz
-inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 2p 0 4u)
+* Seeded gaussian current of 10 ps samples, 4kT/Rp over 50 GHz. The startup
+* bench sizes it from the tank's .noise (1.73 uA at slow, code 0). It is fixed
+* here because d_cosim runs one analysis a run, so no .noise can come first.
+inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 10p 0 1.7u)
 
 * ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
+* The TSPC stages leave dynamic nodes floating at the operating point, so
+* every node gets a 100 Mohm shunt for the solver (1e10 was not enough at fast).
+.options rshunt=1e8
+
 .control
+* The kit's well diode (dsubw, vj = 0.1 V) gets a negative built-in potential
+* above about 45 C and stops the transient at its first step, so its vj is
+* raised to 0.4 V. Only the well-to-substrate capacitance on vt moves.
+altermod xdut.xanalog.xvar.xv1:dsubw vj=0.4
+altermod xdut.xanalog.xvar.xv2:dsubw vj=0.4
+altermod xdut.xanalog.xvar.xv3:dsubw vj=0.4
+
+* Enable to the second decision, which lands near 530 ns
 save v(xdut.xanalog.outp) v(xdut.xanalog.outn) v(xdut.gate) v(div64) v(done)
 + v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-tran 2p 620n 0 2p
+tran 2p 560n 0 2p
 let carrier = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
 let gate = v(xdut.gate)
 set wr_singlescale
 wrdata whole.txt carrier gate v(div64) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(done)
+unset wr_singlescale
 let settings = vector(2)
 let settings[0] = target_word
-let settings[1] = 1
+let settings[1] = test_mode
 wrdata whole_settings.txt settings
+rusage totcputime
 .endc
 .end
