@@ -1,0 +1,58 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst    Design failures, their causes and fixes
+.. ------------------------------------------------------------------------------
+
+MANOR design failures
+=====================
+
+Each failure met while the first cut was built is noted below with its cause
+and its fix.
+
+1. Operating point of the divider chain
+---------------------------------------
+
+The power and whole benches stopped at the operating point (gmin and source
+stepping failed, every node read NaN) as soon as one tspc_div2 stage was in
+the circuit. The cause is the TSPC stage's dynamic nodes, which float while
+the clock stands still. A 100 Mohm shunt on every node (``.options
+rshunt=1e8``) fixes it at every corner, and 10 Gohm was enough at typical
+only. The shunt draws under 15 nA a node.
+
+2. Kit well diode above 45 C
+----------------------------
+
+At the fast corner (85 C) every transient that holds a varactor stopped at
+its first step on the instance ``dsubw`` of sg13_hv_svaricap. The kit's
+well-to-substrate diode has a built-in potential of 0.1 V, which the
+temperature update drives negative above about 45 C. The benches raise its
+``vj`` to 0.4 V with ``altermod`` before each analysis. Only the
+well-to-substrate capacitance on vt moves.
+
+3. Whole-circuit run time
+-------------------------
+
+The first whole-circuit run at typical did not finish within signoff's
+28 minutes. A 40 ns stretch of it cost 143 s of CPU, about 4.6 ms for each of
+35,000 time points, nearly all of it in the 180 PSP devices. Three changes
+bring the same stretch to 64 s: the seeded noise current has 25 ps samples in
+place of 2 ps (each sample is a breakpoint that restarts the step control),
+the run uses ngspice's default reltol of 1e-3 in place of 1e-4, and the step
+limit is 4 ps. The run judges decisions against its own carrier, so the
+carrier reading up to 0.8 % low does not matter there. en also rises at 1 ns
+in place of 10 ns, which ends the second decision 25 ns sooner.
+
+4. One analysis a run with d_cosim
+----------------------------------
+
+The whole bench first sized its noise current from a ``.noise`` of the tank,
+as the startup bench does, and then ran the transient. The Icarus
+co-simulation cannot be restarted ("This VVP simulation has already run"), so
+the transient failed. The whole bench now uses a fixed current of 1.7 uA,
+which is what the startup bench's ``.noise`` sizing gives at slow, code 0.
+
+5. wrdata of a vector without a time scale
+------------------------------------------
+
+``wrdata`` with ``wr_singlescale`` set refuses a vector that has no time
+scale, and the error voids the run. The bench unsets ``wr_singlescale``
+before it writes its settings.
