@@ -28,7 +28,7 @@ vref      ref_src  0  pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
 rref      ref_src  ref  50
 cref      ref      0    20f
 
-ven       en_src   0  pwl(0 0 10n 0 10.1n {vdd})
+ven       en_src   0  pwl(0 0 1n 0 1.1n {vdd})
 ren       en_src   en   50
 cen       en       0    20f
 
@@ -95,10 +95,13 @@ cband5    band5  0  10f
 * Tank noise
 * ------------------------------------------------------------------------------
 
-* Seeded gaussian current of 10 ps samples, 4kT/Rp over 50 GHz. The startup
-* bench sizes it from the tank's .noise (1.73 uA at slow, code 0). It is fixed
-* here because d_cosim runs one analysis a run, so no .noise can come first.
-inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 10p 0 1.7u)
+* Seeded gaussian current of 25 ps samples. The startup bench sizes 10 ps
+* samples from the tank's .noise (1.73 uA at slow, code 0), which is 1.09 uA
+* at 25 ps. It is raised to 1.25 uA to make up the sample-and-hold roll-off
+* at 10 to 12 GHz (sinc^2 near 0.77), and fixed here because d_cosim runs one
+* analysis a run, so no .noise can come first. Shorter samples are
+* breakpoints that cost run time (see doc/failures.rst).
+inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 25p 0 1.25u)
 
 * ------------------------------------------------------------------------------
 * Run
@@ -106,7 +109,10 @@ inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 10p 0 1.7u)
 
 * The TSPC stages leave dynamic nodes floating at the operating point, so
 * every node gets a 100 Mohm shunt for the solver (1e10 was not enough at fast).
-.options rshunt=1e8
+* Decisions are judged against this run's own carrier, so the run uses the
+* default reltol and a 4 ps step limit (a 12 GHz carrier reads up to 0.8 %
+* low). That halves the run time against reltol 1e-4 and 2 ps.
+.options rshunt=1e8 reltol=1e-3
 
 .control
 * The kit's well diode (dsubw, vj = 0.1 V) gets a negative built-in potential
@@ -116,10 +122,10 @@ altermod xdut.xanalog.xvar.xv1:dsubw vj=0.4
 altermod xdut.xanalog.xvar.xv2:dsubw vj=0.4
 altermod xdut.xanalog.xvar.xv3:dsubw vj=0.4
 
-* Enable to the second decision, which lands near 530 ns
+* Enable to the second decision, which lands at 502 ns
 save v(xdut.xanalog.outp) v(xdut.xanalog.outn) v(xdut.gate) v(div64) v(done)
 + v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-tran 2p 560n 0 2p
+tran 4p 515n 0 4p
 let carrier = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
 let gate = v(xdut.gate)
 set wr_singlescale
