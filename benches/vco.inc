@@ -1,0 +1,20 @@
+* ------------------------------------------------------------------------------
+* vco.inc    Bias, tank, core and carrier load for VCO testbenches
+* ------------------------------------------------------------------------------
+
+* The testbench drives vdd, ibias, en, park, vtune and band0 to band5.
+
+* Bias and tank
+xbias   ibias en ntail nbuf ndiv vdd 0                                bias
+xcoil   outp outn vdd                                                 coil
+xcore   outp outn ntail 0                                             vco_core
+xarray  outp outn xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5 0   cap_array
+xbank   xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5
++       band0 band1 band2 band3 band4 band5 vdd 0                     bank_switch
+xvar    outp outn vt vdd 0                                            varactor
+xmux    vtune park vt vdd 0                                           tune_mux
+
+* Carrier path, with a second divider standing for the next stage's input
+xbuf    outp outn carp carn nbuf vdd 0                                cml_buffer
+xdiv    carp carn halfp halfn ndiv vdd 0                              cml_div2
+xnext   carp carn nextp nextn ndiv vdd 0                              cml_div2
