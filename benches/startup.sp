@@ -77,7 +77,9 @@ altermod xvar.xv1:dsubw vj=0.4
 altermod xvar.xv2:dsubw vj=0.4
 altermod xvar.xv3:dsubw vj=0.4
 save v(outp) v(outn) v(en)
-tran 3p 35n 0 3p
+* The run ends 57 ns after en, past the 50 ns limit, so a tank that has not
+* settled by then reads at least 57 ns.
+tran 3p 60n 0 3p
 set wr_singlescale
 wrdata startup.dat v(outp)-v(outn) v(en)
 rusage

@@ -2,7 +2,15 @@
 # tuning.py    Band, gain and reach figures from a tune table
 # ------------------------------------------------------------------------------
 
+import re
+from pathlib import Path
+
 import numpy as np
+
+from manor.frequency import amplitude, zero_crossing_frequency
+from manor.waveform import read_wrdata
+
+LEVELS = 5
 
 
 def measure_windows(t, gate):
@@ -108,3 +116,40 @@ def figures(table, vdd, delta=0.05, margin=0.2):
     if reaches:
         result["reach_steps"] = min(reaches)
     return result
+
+
+def code_rows(path, code):
+    """(code, vtune, f_hz, swing_v) for each measure window of one code's run file."""
+    data = read_wrdata(path)
+    if data.shape[1] != 4:
+        raise ValueError(f"{path}: expected t, vdiff, vts, win")
+    t, vdiff, vts, gate = data.T
+    rows = []
+    for start, stop in measure_windows(t, gate):
+        inside = (t >= start) & (t <= stop)
+        level = float(np.median(vts[inside]))
+        rows.append((code, level, zero_crossing_frequency(t, vdiff, start, stop),
+                     amplitude(t, vdiff, start, stop)))
+    if len(rows) != LEVELS:
+        raise ValueError(f"{path}: {len(rows)} measure windows, expected {LEVELS}")
+    return rows
+
+
+def read_runs(folder, codes):
+    """Rows of every code's run file in a folder; each code of codes must have one."""
+    files = {}
+    for path in Path(folder).glob("tune_code*.dat"):
+        match = re.fullmatch(r"tune_code(\d+)\.dat", path.name)
+        if match:
+            files[int(match.group(1))] = path
+    if sorted(files) != sorted(codes):
+        raise ValueError(f"run files for codes {sorted(files)}, expected {sorted(codes)}")
+    return [row for code in sorted(files) for row in code_rows(files[code], code)]
+
+
+def supply_from_levels(rows):
+    """vdd, from the middle of the five tune levels, which is mid-rail."""
+    levels = sorted({round(level, 4) for _, level, _, _ in rows})
+    if len(levels) != LEVELS:
+        raise ValueError(f"expected {LEVELS} tune levels, found {levels}")
+    return 2 * levels[LEVELS // 2]
