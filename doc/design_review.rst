@@ -151,9 +151,10 @@ gave three more cases. They are listed below with what was done.
        37 fF/V while code 63 stays near 12.45 GHz, so KVCO reaches about
        351 MHz/V against 350.
      - moderate
-     - Coarse step and varactor slope reduced together by at least 5 %.
-     - tune bench at code 63, ff, 85 C, 1.08 V (run outside CI, see the
-       datasheet)
+     - Unit capacitor (13.8 to 13.1 fF) and varactor slope (37 to 35 fF/V
+       a side at slow) reduced together by 5 %. Fast code 0 sits at 9.41 GHz.
+     - row kvco_max_fast_low_supply (tune_top bench, codes 62 and 63, ff,
+       85 C, 1.08 V): 303 MHz/V
    * - S3
      - A target written during calibration can end the search on a code whose
        fine range holds neither the old nor the new target.

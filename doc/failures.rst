@@ -56,3 +56,54 @@ which is what the startup bench's ``.noise`` sizing gives at slow, code 0.
 ``wrdata`` with ``wr_singlescale`` set refuses a vector that has no time
 scale, and the error voids the run. The bench unsets ``wr_singlescale``
 before it writes its settings.
+
+6. Full-amplitude start of the tank
+-----------------------------------
+
+A full-amplitude ``.ic`` on the tank voltages let the operating point short
+the coil, so the tank started with about 0.4 A in it and a first swing near
+7 V. The frequency benches now hold the tank's peak coil current (14 mA at
+code 0 to 27 mA at code 63) in a bench current source at the operating point
+and release it at t = 0, which puts the tank at full amplitude a quarter
+period later.
+
+7. Major carry 42 % above the LSB step
+--------------------------------------
+
+The first bank gave a reach of 0.86 at slow. A multi-finger switch has about
+1.15 fF less fixed capacitance per node than its bit weight predicts, and
+each rhigh end adds 0.85 fF that does not scale. Every switch-node wire-load
+estimate was reduced by 2 fF, which brings the carry step within 0.1 % of the
+LSB step (small-signal) and the slow reach to 1.10.
+
+8. Swing at the fast top code
+-----------------------------
+
+With a 3 mA tail the peak differential swing at fast, code 63, was 1.19 V
+against the 1.2 V limit. The tail was reduced to 2.8 mA (140 um), which gives
+1.06 V.
+
+9. Varactor gates settling between tune levels
+----------------------------------------------
+
+With 10 to 20 kohm gate resistors the varactor gates settled with a time
+constant near 4 ns, and the short windows of the tune bench read KVCO about
+15 % high. The gate resistors and the tap divider are now 5 kohm, which costs
+about 3 % of tank Q and improves the FM term by 2 dB. KVCO still reads up to
+8 % high at the top code, which is on the safe side of the kvco_max row.
+
+10. Clock bias of a tailed CML latch
+------------------------------------
+
+With the clock gates biased at vdd - 0.1 V, the low clock device of a tailed
+latch stayed on (clock low level 0.85 V against a common source near 0.22 V),
+and the divider gave 33 mV of output at 12.5 GHz, typical. cml_div2 now uses
+tail-less latches whose clock devices are the current sources, AC-coupled
+through cap_cmim and biased from a replica fed by ndiv.
+
+11. Mirror ratio with wide fingers
+----------------------------------
+
+Tail devices of 10 um fingers mirrored from the bias block's 2.5 um diodes ran
+17 % above the ratio of their widths. The carrier path's tails now use 2.5 um
+fingers.
