@@ -15,7 +15,7 @@ xm5     n2 n1 x vss     sg13_lv_nmos w=3u   l=0.13u ad=1.02p  as=1.02p  pd=6.68u
 xm6     x clk vss vss   sg13_lv_nmos w=4.2u l=0.13u ad=1.428p as=1.428p pd=9.08u ps=9.08u
 
 * output stage, q holds while clk is low
-xm7     q n2 vdd vdd    sg13_lv_pmos w=3u   l=0.13u ad=1.02p  as=1.02p  pd=6.68u ps=6.68u
+xm7     q n2 vdd vdd    sg13_lv_pmos w=4.5u l=0.13u ad=1.53p  as=1.53p  pd=9.68u ps=9.68u   $ q rise ends the clock-high phase
 xm8     q clk y vss     sg13_lv_nmos w=2.9u l=0.13u ad=0.986p as=0.986p pd=6.48u ps=6.48u
 xm9     y n2 vss vss    sg13_lv_nmos w=4u   l=0.13u ad=1.36p  as=1.36p  pd=8.68u ps=8.68u
 
