@@ -55,7 +55,9 @@ in the project covers the finding today.
        sees at the slow and hot low-supply corners.
      - moderate
      - cml2cmos with its own current and the TSPC stage sized for 6.6 GHz.
-     - divide bench at codes 0 and 63, every corner
+     - divide bench at codes 0 and 63, every corner: met at typ and fast,
+       missed at slow code 63 and at the ss, 85 C crossing (listed in
+       signoff/pending)
    * - R6
      - DC-coupled cml_div2 clock inputs leave its pair in triode at slow.
      - moderate

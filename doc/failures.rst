@@ -107,3 +107,46 @@ through cap_cmim and biased from a replica fed by ndiv.
 Tail devices of 10 um fingers mirrored from the bias block's 2.5 um diodes ran
 17 % above the ratio of their widths. The carrier path's tails now use 2.5 um
 fingers.
+
+12. TSPC stage without an operating point
+-----------------------------------------
+
+The TSPC stage's q node floats while its clock is low, and with the clock at
+mid-rail the stage is a ring of three inverters, so the divide bench had no
+operating point. The stage now has a weak keeper on q, driven from its
+output, the divide bench sets an ``.ic`` on each stage's q, and the other
+benches use the solver shunt of note 1.
+
+13. Converter preamplifier too slow
+-----------------------------------
+
+The first cml2cmos had a resistor-loaded preamplifier with 1.85 kohm loads,
+whose output pole sat near 3 GHz, followed by a self-biased inverter. The
+divider delivers only 0.08 to 0.11 V a side, and at ss, -40 C the inverter
+rested at mid-rail with both devices nearly off (Vtn near 0.6 V against
+0.54 V), so its output reached only 0.27 to 0.85 V. The divide bench missed
+code 63 at typical and both codes at slow. The converter now has three
+inverter-type gain stages whose NMOS and PMOS gates are AC-coupled and biased
+apart (the PMOS from a mirror of ndiv), the last one biased from a replica
+for a 50 % crossing, and a tapered three-inverter driver. This mends typical
+code 63 and slow code 0, at 1.0 mA in place of the planned share of 1.2 mA
+for converter and TSPC chain together.
+
+14. First TSPC stage at 6.6 GHz
+-------------------------------
+
+The first TSPC stage was limited by the rise of q while the clock is high.
+Its q pull-up grew from 3 to 4.5 um, so the stage alone now divides 6.6 GHz
+at ss, 85 C from a clean clock. It still fails with a clock duty of 40 or
+60 %.
+
+15. Open: divider chain at slow, code 63, and at ss, 85 C
+---------------------------------------------------------
+
+At slow, code 63 (12.17 GHz carrier, 6.1 GHz into the converter) gives no
+div64 edges. A tapered inverter chain driven by an ideal pulse cannot carry
+6.2 GHz rail to rail at ss, -40 C, 1.08 V (0.22 to 0.96 V), so the converter's
+driver needs another form. At ss, 1.08 V, 85 C, cml_div2's output swing
+collapses to 30 to 50 mV a side at 13.2 GHz, and the converter's first driver
+inverter, DC-coupled to a stage resting at 0.73 V, switches near 0.5 V and
+sticks low. Both stand in signoff/pending.

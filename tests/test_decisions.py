@@ -106,3 +106,10 @@ def test_garbled_input_fails():
         judge(t, carrier, gate, div64, band, target=1060, vdd=VDD)
     with pytest.raises(ValueError):
         judge(t[:-1], carrier, gate, div64, band, target=1060, vdd=VDD)
+
+
+def test_stopped_divider_is_one_error():
+    t, carrier, gate, div64, band = run([32, 48, 40], [9.7e9, 11.5e9, 11.0e9])
+    errors, notes = judge(t, carrier, gate, 0 * div64, band, target=1060, vdd=VDD)
+    assert errors == 1
+    assert "window 1, div64" in notes[-1]

@@ -98,11 +98,16 @@ def judge(t, carrier, gate, div64, band, target, test=True, vdd=1.2, min_amplitu
             continue
         try:
             frequency = zero_crossing_frequency(t, carrier, start, stop)
+        except ValueError as error:
+            errors += 1
+            notes.append(f"window {number + 1}, carrier: {error}")
+            break
+        try:
             divided = zero_crossing_frequency(t, div64 - threshold, start, stop)
         except ValueError as error:
             errors += 1
-            notes.append(f"window {number + 1}: {error}")
-            continue
+            notes.append(f"window {number + 1}, div64: {error}")
+            break
         if abs(divided * 64 / frequency - 1) > ratio_tolerance:
             errors += 1
             notes.append(f"window {number + 1}: div64 at {divided / 1e6:.2f} MHz is not {frequency / 64e6:.2f} MHz")
