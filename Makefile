@@ -58,7 +58,7 @@ $(VVP): $(RTL)
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test
+check: test gmid
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; done

@@ -130,7 +130,9 @@ let carrier = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
 let gate = v(xdut.gate)
 set wr_singlescale
 wrdata whole.txt carrier gate v(div64) v(band0) v(band1) v(band2) v(band3) v(band4) v(band5) v(done)
-unset wr_singlescale
+* A vector made in the transient's plot takes its time scale, and wrdata then
+* writes whatever memory lies past its two values, so it gets a plot of its own.
+setplot new
 let settings = vector(2)
 let settings[0] = target_word
 let settings[1] = test_mode

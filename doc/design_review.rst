@@ -36,7 +36,9 @@ in the project covers the finding today.
        biased.
      - moderate
      - Two inverters per bit in bank_switch.
-     - tune bench: frequency rises with code at every corner
+     - tune bench at every corner: the figures fail unless frequency rises
+       with code, and the bench prints the off and on switch node voltages
+       (bank_off_node_v, bank_on_node_v)
    * - R3
      - A 4-cycle window counts about 16 div64 edges and quantises to 640 MHz,
        so a decision cannot be held to a fixed expectation.

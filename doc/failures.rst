@@ -54,8 +54,8 @@ which is what the startup bench's ``.noise`` sizing gives at slow, code 0.
 ------------------------------------------
 
 ``wrdata`` with ``wr_singlescale`` set refuses a vector that has no time
-scale, and the error voids the run. The bench unsets ``wr_singlescale``
-before it writes its settings.
+scale, and the error voids the run. The settings are written from a plot of
+their own (note 16).
 
 6. Full-amplitude start of the tank
 -----------------------------------
@@ -150,3 +150,13 @@ driver needs another form. At ss, 1.08 V, 85 C, cml_div2's output swing
 collapses to 30 to 50 mV a side at 13.2 GHz, and the converter's first driver
 inverter, DC-coupled to a stage resting at 0.73 V, switches near 0.5 V and
 sticks low. Both stand in signoff/pending.
+
+16. Settings vector written with the transient's scale
+------------------------------------------------------
+
+In the first CI run the whole bench's post script failed at slow and fast on
+a NaN in its settings file. A vector made with ``let`` while the transient's
+plot is current takes the transient's time scale, and ``wrdata`` then wrote
+thousands of rows past the vector's two values, read from whatever memory lay
+there. The typical run passed by chance. The bench now makes the vector in a
+plot of its own (``setplot new``), where it is its own scale.
