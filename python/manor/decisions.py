@@ -13,7 +13,7 @@ import math
 
 import numpy as np
 
-from manor.frequency import amplitude, zero_crossing_frequency
+from manor.frequency import amplitude, rising_crossings, zero_crossing_frequency
 
 FIRST_CODE = 32
 BITS = 6
@@ -36,11 +36,7 @@ def bit_under_test(code):
 
 def edges(t, v, threshold, rising=True):
     """Interpolated times where v crosses the threshold upwards (or downwards)."""
-    above = v > threshold
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    index = index[above[index + 1] == rising]
-    fraction = (threshold - v[index]) / (v[index + 1] - v[index])
-    return t[index] + fraction * (t[index + 1] - t[index])
+    return rising_crossings(t, v - threshold if rising else threshold - v)
 
 
 def windows(t, gate, threshold):
