@@ -160,3 +160,11 @@ plot is current takes the transient's time scale, and ``wrdata`` then wrote
 thousands of rows past the vector's two values, read from whatever memory lay
 there. The typical run passed by chance. The bench now makes the vector in a
 plot of its own (``setplot new``), where it is its own scale.
+
+17. Repeated time point in a whole-circuit run
+----------------------------------------------
+
+At fast, ngspice wrote two points at one time (455.35 ns) around a
+breakpoint, and the decision reader refused the waveform as not increasing
+in time. The reader now keeps the later of two points at one time and still
+refuses time that falls.

@@ -113,3 +113,21 @@ def test_stopped_divider_is_one_error():
     errors, notes = judge(t, carrier, gate, 0 * div64, band, target=1060, vdd=VDD)
     assert errors == 1
     assert "window 1, div64" in notes[-1]
+
+
+def test_repeated_time_point_is_accepted():
+    t, carrier, gate, div64, band = run([32, 48, 40], [9.7e9, 11.5e9, 11.0e9])
+    index = 1000
+    t = np.insert(t, index, t[index])
+    carrier, gate, div64 = (np.insert(item, index, item[index]) for item in (carrier, gate, div64))
+    band = np.insert(band, index, band[index], axis=0)
+    errors, notes = judge(t, carrier, gate, div64, band, target=1060, vdd=VDD)
+    assert errors == 0, notes
+
+
+def test_falling_time_fails():
+    t, carrier, gate, div64, band = run([32, 48, 40], [9.7e9, 11.5e9, 11.0e9])
+    t = t.copy()
+    t[1000] = t[998]
+    with pytest.raises(ValueError):
+        judge(t, carrier, gate, div64, band, target=1060, vdd=VDD)
