@@ -13,7 +13,9 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def main(run_folder, run_name):
-    limits = tomllib.loads((ROOT / "signoff/manor.limits.toml").read_text())
+    rows = []
+    for name in ("signoff/manor.limits.toml", "signoff/manor.toml"):
+        rows += tomllib.loads((ROOT / name).read_text()).get("spec", [])
     values = {}
     with open(Path(run_folder) / "spec/values.csv") as handle:
         for row in csv.DictReader(handle):
@@ -21,9 +23,11 @@ def main(run_folder, run_name):
 
     print("| Row | Limit | Figure | Corner | Source | Run |")
     print("|---|---|---|---|---|---|")
-    for spec in limits["spec"]:
+    for spec in rows:
         name, unit = spec["name"], spec.get("unit", "")
         limit = (f"at most {spec['max']}" if "max" in spec else f"at least {spec['min']}") + f" {unit}"
+        if spec.get("stretch"):
+            limit += " (stretch)"
         found = values.get(name)
         if not found:
             print(f"| {name} | {limit} | not measured | | | {run_name} |")
