@@ -29,13 +29,14 @@ whole: rtl
 
 deps: $(VENV)/.done
 
-$(VENV)/.done: requirements.txt
+$(VENV)/.done: requirements.txt pyproject.toml
 	@if ! /usr/bin/python3 -c 'import ensurepip, venv' 2>/dev/null; then \
 	    apt-get update -q && apt-get install -y -q python3-venv; fi
 	@for tool in ngspice iverilog vvp signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
+	$(PYTHON) -m pip install -q -e .
 	touch $@
 
 # ------------------------------------------------------------------------------

@@ -8,9 +8,8 @@ import sys
 
 import numpy as np
 
-sys.path.insert(0, "python")
-from manor.frequency import zero_crossing_frequency  # noqa: E402
-from manor.waveform import read_wrdata  # noqa: E402
+from manor.frequency import zero_crossing_frequency
+from manor.waveform import read_wrdata
 
 CODES = (0, 63)
 RATIO = 64

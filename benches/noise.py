@@ -4,17 +4,15 @@
 
 import os
 import re
-import sys
 from pathlib import Path
 
 import numpy as np
 
-sys.path.insert(0, "python")
-from manor.frequency import amplitude, zero_crossing_frequency  # noqa: E402
-from manor.leeson import BOLTZMANN, fm_noise_dbc, leeson_dbc  # noqa: E402
-from manor.tank import fit_q  # noqa: E402
-from manor.tuning import measure_windows  # noqa: E402
-from manor.waveform import read_wrdata  # noqa: E402
+from manor.frequency import amplitude, zero_crossing_frequency
+from manor.leeson import BOLTZMANN, fm_noise_dbc, leeson_dbc
+from manor.tank import fit_q
+from manor.tuning import measure_windows
+from manor.waveform import read_wrdata
 
 TARGET = 11.8e9
 OFFSET = 1e6

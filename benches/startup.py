@@ -3,12 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, "python")
-from manor.startup import t90  # noqa: E402
-from manor.waveform import read_wrdata  # noqa: E402
+from manor.startup import t90
+from manor.waveform import read_wrdata
 
 
 def main():

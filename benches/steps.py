@@ -3,12 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, "python")
-from manor.carry import carry_codes, carry_excess_pct  # noqa: E402
-from manor.tuning import figures, frequency_at, read_runs, supply_from_levels, tune_table  # noqa: E402
+from manor.carry import carry_codes, carry_excess_pct
+from manor.tuning import figures, frequency_at, read_runs, supply_from_levels, tune_table
 
 
 def main():

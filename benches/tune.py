@@ -1,18 +1,19 @@
 # ------------------------------------------------------------------------------
-# tune.py    Frequency table and figures of the tune testbench
+# tune.py    Frequency table and figures of one tune half
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, "python")
-from manor.tuning import figures, read_runs, supply_from_levels, tune_table  # noqa: E402
+from manor.tuning import figures, read_runs, supply_from_levels, tune_table
+
+HALVES = {0: range(0, 33), 1: range(31, 64)}
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    rows = read_runs(folder, range(64))
+    half = int(os.environ["SIGNOFF_HALF"])
+    rows = read_runs(folder, HALVES[half])
     with open(folder / "tune_table.csv", "w") as handle:
         handle.write("code,vtune_v,f_hz,swing_v\n")
         for code, level, frequency, swing in rows:

@@ -3,18 +3,16 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, "python")
-from manor.tuning import figures, read_runs, supply_from_levels, tune_table  # noqa: E402
+from manor.tuning import figures, read_runs, supply_from_levels, tune_table
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     rows = read_runs(folder, (62, 63))
     result = figures(tune_table(rows), supply_from_levels(rows))
-    for name in ("f_high_ghz", "kvco_max_mhz_v", "reach_steps"):
+    for name in ("f_high_ghz", "kvco_max_mhz_v", "reach_steps", "swing_v"):
         print(f"{name} = {result[name]:.4f}")
 
 

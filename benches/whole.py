@@ -4,12 +4,10 @@
 # ------------------------------------------------------------------------------
 
 import os
-import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
-from manor.decisions import judge  # noqa: E402
-from manor.waveform import read_wrdata  # noqa: E402
+from manor.decisions import judge
+from manor.waveform import read_wrdata
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 vdd = float(os.environ["SIGNOFF_VDD"])

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from manor.frequency import amplitude, zero_crossing_frequency
+from manor.frequency import amplitude, increasing, zero_crossing_frequency
 
 
 def sine(f, t_stop=2e-9, step=1e-13, offset=0.0, delay=7.3e-12):
@@ -70,13 +70,36 @@ def test_unequal_lengths():
         zero_crossing_frequency(t, v[:-1])
 
 
-def test_time_not_increasing():
+def test_falling_time_fails():
     t, v = sine(10e9)
-    t[100] = t[99]
+    t[100] = t[98]
     with pytest.raises(ValueError):
         zero_crossing_frequency(t, v)
     with pytest.raises(ValueError):
         zero_crossing_frequency(t[::-1], v)
+
+
+# Repeated time points, as ngspice writes around a breakpoint
+def test_repeated_time_point_is_accepted():
+    t, v = sine(10e9)
+    index = 500
+    t = np.insert(t, index, t[index])
+    v = np.insert(v, index, v[index] + 0.01)
+    assert zero_crossing_frequency(t, v) == pytest.approx(10e9, rel=1e-6)
+
+
+def test_repeated_time_point_keeps_the_later_value():
+    t = np.array([0.0, 1.0, 1.0, 2.0])
+    v = np.array([0.0, 5.0, 1.0, 0.0])
+    kept_t, kept_v = increasing(t, v)
+    assert kept_t.tolist() == [0.0, 1.0, 2.0]
+    assert kept_v.tolist() == [0.0, 1.0, 0.0]
+    assert amplitude(t, v) == pytest.approx(0.5)
+
+
+def test_single_distinct_time_fails():
+    with pytest.raises(ValueError):
+        increasing(np.array([1.0, 1.0]), np.array([0.0, 1.0]))
 
 
 def test_nan_sample():

@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from manor.tuning import figures, kvco, measure_windows, reach_steps, tune_table
+from conftest import CASES, run_ngspice
+from manor.tuning import check_sustained, code_rows, figures, kvco, measure_windows, reach_steps, tune_table
 
 LEVELS = (0.2, 0.55, 0.6, 0.65, 1.0)
 
@@ -118,3 +119,32 @@ def test_single_code_has_no_reach():
 def test_no_window():
     with pytest.raises(ValueError):
         measure_windows([0.0, 1.0, 2.0], [0, 0, 0])
+
+
+# Sustained oscillation, on LC rings run through the tune windows:
+# no loss, a 30 ns envelope (13 % down in the last window, still 0.58 V)
+# and a 3 ns one (5 mV at the end)
+@pytest.fixture(scope="module")
+def rings(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("rings")
+    run_ngspice(CASES / "tune_ring.sp", folder)
+    return folder
+
+
+def test_sustained_ring_passes(rings):
+    rows = code_rows(rings / "ring_1e12.dat", 5)
+    assert [row[3] for row in rows] == pytest.approx([1.0] * 5, rel=2e-3)
+
+
+@pytest.mark.parametrize("name", ["ring_15k.dat", "ring_1.5k.dat"])
+def test_decaying_ring_fails(rings, name):
+    with pytest.raises(ValueError, match="code 5"):
+        code_rows(rings / name, 5)
+
+
+def test_sustained_check_by_numbers():
+    check_sustained(0, [0.9, 0.9, 0.9, 0.82, 0.75])
+    with pytest.raises(ValueError, match="falls"):
+        check_sustained(0, [0.9, 0.9, 0.9, 0.85, 0.75])
+    with pytest.raises(ValueError, match="under"):
+        check_sustained(0, [0.3, 0.3, 0.3, 0.29, 0.29])

@@ -13,7 +13,7 @@ import math
 
 import numpy as np
 
-from manor.frequency import amplitude, rising_crossings, zero_crossing_frequency
+from manor.frequency import amplitude, increasing, rising_crossings, zero_crossing_frequency
 
 FIRST_CODE = 32
 BITS = 6
@@ -68,12 +68,9 @@ def judge(t, carrier, gate, div64, band, target, test=True, vdd=1.2, min_amplitu
     t, carrier, gate, div64, band = (np.asarray(item, dtype=float) for item in (t, carrier, gate, div64, band))
     if not (len(t) == len(carrier) == len(gate) == len(div64) == len(band)) or band.ndim != 2 or band.shape[1] != BITS:
         raise ValueError("waveforms of unequal length, or band without six columns")
-    if len(t) < 3 or not np.all(np.isfinite(band)) or not np.all(np.diff(t) >= 0):
-        raise ValueError("too few points, falling time or a non-finite value")
-
-    # ngspice can write two points at one time around a breakpoint; the later is kept
-    kept = np.append(np.diff(t) > 0, True)
-    t, carrier, gate, div64, band = t[kept], carrier[kept], gate[kept], div64[kept], band[kept]
+    if len(t) < 3 or not np.all(np.isfinite(band)):
+        raise ValueError("too few points or a non-finite value")
+    t, carrier, gate, div64, band = increasing(t, carrier, gate, div64, band)
 
     threshold = vdd / 2
     shift = 6 if test else 0

@@ -5,14 +5,32 @@
 import numpy as np
 
 
+def increasing(t, *columns):
+    """t and columns without the earlier of two points at one time.
+
+    ngspice can write two points at one time around a breakpoint, and the
+    later one holds the value after it. Time that falls is refused.
+    """
+    t = np.asarray(t, dtype=float)
+    columns = [np.asarray(column, dtype=float) for column in columns]
+    if t.ndim != 1 or any(len(column) != t.size for column in columns):
+        raise ValueError("t and its columns must be 1-D and of equal length")
+    step = np.diff(t)
+    if t.size < 2 or np.any(step < 0) or not np.all(np.isfinite(t)):
+        raise ValueError("time must be finite and must not fall")
+    kept = np.append(step > 0, True)
+    if np.count_nonzero(kept) < 2:
+        raise ValueError("fewer than two distinct time points")
+    return (t[kept], *(column[kept] for column in columns))
+
+
 def _window(t, v, t_start, t_stop):
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape:
         raise ValueError("t and v must be 1-D and of equal length")
-    if t.size < 2 or not np.all(np.diff(t) > 0):
-        raise ValueError("time must be strictly increasing")
-    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+    t, v = increasing(t, v)
+    if not np.all(np.isfinite(v)):
         raise ValueError("NaN or infinite sample")
 
     keep = np.ones(t.size, dtype=bool)

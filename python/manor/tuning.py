@@ -11,6 +11,8 @@ from manor.frequency import amplitude, zero_crossing_frequency
 from manor.waveform import read_wrdata
 
 LEVELS = 5
+MIN_SWING = 0.3
+MAX_DROP = 0.1
 
 
 def measure_windows(t, gate):
@@ -132,7 +134,18 @@ def code_rows(path, code):
                      amplitude(t, vdiff, start, stop)))
     if len(rows) != LEVELS:
         raise ValueError(f"{path}: {len(rows)} measure windows, expected {LEVELS}")
+    check_sustained(code, [swing for _, _, _, swing in rows])
     return rows
+
+
+def check_sustained(code, swings):
+    """Fail a code whose oscillation dies: a ring read after its kick gives the tank's own resonance."""
+    last, before = swings[-1], swings[-2]
+    if last < MIN_SWING:
+        raise ValueError(f"code {code}: last window's swing {last:.3f} V is under {MIN_SWING} V")
+    if last < (1 - MAX_DROP) * before:
+        raise ValueError(f"code {code}: swing falls from {before:.3f} V to {last:.3f} V "
+                         f"in the last window, more than {MAX_DROP:.0%}")
 
 
 def read_runs(folder, codes):
