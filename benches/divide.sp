@@ -4,14 +4,16 @@ MANOR divide testbench
 * ------------------------------------------------------------------------------
 
 .include vco.inc
+.include integration.inc
 
-* Converter and TSPC chain behind the first divider
-xconv   halfp halfn div2 ndiv vdd 0                                   cml2cmos
-xtspc1  div2  div4  vdd 0                                             tspc_div2
-xtspc2  div4  div8  vdd 0                                             tspc_div2
-xtspc3  div8  div16 vdd 0                                             tspc_div2
-xtspc4  div16 div32 vdd 0                                             tspc_div2
-xtspc5  div32 div64 vdd 0                                             tspc_div2
+* Second divider, converter and TSPC chain behind the first divider
+xdiv4   halfp halfn quarterp quartern ndiv vdd 0                      cml_div2
++       rload=8u wpair=8u wclock=6u
+xconv   quarterp quartern div4 ndiv vdd 0                             cml2cmos
+xtspc1  div4  div8  vdd 0                                             tspc_div2
+xtspc2  div8  div16 vdd 0                                             tspc_div2
+xtspc3  div16 div32 vdd 0                                             tspc_div2
+xtspc4  div32 div64 vdd 0                                             tspc_div2
 
 * div64 load, a logic input and its route
 xloadp  logic div64 vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -53,14 +55,13 @@ rb5     band5_in band5 50
 * t = 0.
 ikick   outn outp PWL(0 28m 2p 0)
 
-* A noiseless run keeps a symmetric latch at its balance point, so both
-* dividers start from a set state. With its clock at mid-rail a TSPC stage is
+* A noiseless run keeps a symmetric latch at its balance point, so every
+* divider starts from a set state. With its clock at mid-rail a TSPC stage is
 * a three-inverter ring and has no operating point, so every stage starts
 * with q low.
 .ic v(halfp)={vdd-0.4} v(halfn)={vdd} v(nextp)={vdd-0.4} v(nextn)={vdd}
-.ic v(xtspc1.q)=0 v(xtspc2.q)=0 v(xtspc3.q)=0 v(xtspc4.q)=0 v(xtspc5.q)=0
-
-.options method=gear
+.ic v(quarterp)={vdd-0.4} v(quartern)={vdd}
+.ic v(xtspc1.q)=0 v(xtspc2.q)=0 v(xtspc3.q)=0 v(xtspc4.q)=0
 
 * ------------------------------------------------------------------------------
 * Run, codes 0 and 63
@@ -75,7 +76,7 @@ altermod xvar.xv2:dsubw vj=0.4
 altermod xvar.xv3:dsubw vj=0.4
 
 set wr_singlescale
-save v(outp) v(outn) v(div64) v(vdd)
+save v(outp) v(outn) v(div64) v(vdd) v(carp) v(carn)
 
 foreach code 0 63
   let level = supply * $code / 63
@@ -85,9 +86,10 @@ foreach code 0 63
   alter vb3 dc = $&level
   alter vb4 dc = $&level
   alter vb5 dc = $&level
-  tran 2p $&tstop 0 2p
-  wrdata divide_code{$code}.dat v(outp)-v(outn) v(div64) v(vdd)
+  tran $&freq_step $&tstop 0 $&freq_step
+  wrdata divide_code{$code}.dat v(outp)-v(outn) v(div64) v(vdd) v(carp)-v(carn)
   destroy all
 end
+rusage
 .endc
 .end

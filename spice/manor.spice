@@ -26,14 +26,18 @@ xmux    vtune park vt vdd vss                                       tune_mux
 * carrier path
 xbuf    outp outn carp carn nbuf vdd vss                            cml_buffer
 xdiv    carp carn half_p half_n ndiv vdd vss                        cml_div2
-xconv   half_p half_n div2 ndiv vdd vss                             cml2cmos
+xdiv4   half_p half_n quarter_p quarter_n ndiv vdd vss              cml_div2
++       rload=8u wpair=8u wclock=6u
+xconv   quarter_p quarter_n div4 ndiv vdd vss                       cml2cmos
 
-* divide by 32 in five TSPC stages
-xtspc1  div2  div4  vdd vss                                         tspc_div2
-xtspc2  div4  div8  vdd vss                                         tspc_div2
-xtspc3  div8  div16 vdd vss                                         tspc_div2
-xtspc4  div16 div32 vdd vss                                         tspc_div2
-xtspc5  div32 div64 vdd vss                                         tspc_div2
+* divide by 16 in four TSPC stages
+* A second CML stage ahead of them keeps the first TSPC stage at or under
+* 3.2 GHz. No TSPC stage fed from the converter toggles at 6.3 GHz at ss,
+* 1.08 V, -40 C.
+xtspc1  div4  div8  vdd vss                                         tspc_div2
+xtspc2  div8  div16 vdd vss                                         tspc_div2
+xtspc3  div16 div32 vdd vss                                         tspc_div2
+xtspc4  div32 div64 vdd vss                                         tspc_div2
 .ends manor_analog
 
 * ------------------------------------------------------------------------------
