@@ -72,5 +72,6 @@ meas tran ibias_a avg i(vibias) from=30n to=60n
 * the vdd source feeds the bias pin too
 let total_mw = -supply * supply_a * 1000
 echo "total_mw = $&total_mw"
+rusage
 .endc
 .end

@@ -12,7 +12,7 @@ HALVES = {0: range(0, 33), 1: range(31, 64)}
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    half = int(os.environ["SIGNOFF_HALF"])
+    half = int(float(os.environ["SIGNOFF_HALF"]))
     rows = read_runs(folder, HALVES[half])
     with open(folder / "tune_table.csv", "w") as handle:
         handle.write("code,vtune_v,f_hz,swing_v\n")

@@ -6,7 +6,7 @@
 import os
 from pathlib import Path
 
-from manor.decisions import judge
+from manor.decisions import judge, window_drift
 from manor.waveform import read_wrdata
 
 folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -21,3 +21,13 @@ errors, notes = judge(t, carrier, gate, div64, band, target, test=test, vdd=vdd)
 for note in notes:
     print(f"# {note}")
 print(f"errors = {errors}")
+
+# Carrier at each window's opening against its close, which shows a band
+# still settling when the window opens
+try:
+    drift = window_drift(t, carrier, gate, vdd / 2)
+except ValueError as error:
+    print(f"# window drift not measured: {error}")
+else:
+    for number, (start, stop, ppm) in enumerate(drift, start=1):
+        print(f"window{number}_drift_ppm = {ppm:.1f}")

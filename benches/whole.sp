@@ -5,7 +5,8 @@ MANOR whole circuit from enable to two search decisions in test mode
 
 .include ../spice/manor.spice
 
-.param target_word = 1060 test_mode = 1
+* 950 clears bit 5 at the first decision, so the run turns a switch on (32 to 16)
+.param target_word = 950 test_mode = 1
 .csparam target_word = {target_word} test_mode = {test_mode}
 
 * ------------------------------------------------------------------------------
@@ -122,10 +123,10 @@ altermod xdut.xanalog.xvar.xv1:dsubw vj=0.4
 altermod xdut.xanalog.xvar.xv2:dsubw vj=0.4
 altermod xdut.xanalog.xvar.xv3:dsubw vj=0.4
 
-* Enable to the second decision, which lands at 502 ns
+* Enable to the second decision, which lands at 602 ns
 save v(xdut.xanalog.outp) v(xdut.xanalog.outn) v(xdut.gate) v(div64) v(done)
 + v(band0) v(band1) v(band2) v(band3) v(band4) v(band5)
-tran 4p 515n 0 4p
+tran 4p 615n 0 4p
 let carrier = v(xdut.xanalog.outp) - v(xdut.xanalog.outn)
 let gate = v(xdut.gate)
 set wr_singlescale
@@ -137,6 +138,6 @@ let settings = vector(2)
 let settings[0] = target_word
 let settings[1] = test_mode
 wrdata whole_settings.txt settings
-rusage totcputime
+rusage
 .endc
 .end

@@ -16,7 +16,9 @@ module manor_cal (
     output logic        gate
 );
 
-    localparam logic [7:0] SETTLE_CYCLES = 8'd2;
+    // A band change settles to 100 ppm within 80 ns at the slow corner (a
+    // switch turned off), so each window opens four cycles after it.
+    localparam logic [7:0] SETTLE_CYCLES = 8'd4;
     localparam logic [7:0] READ_CYCLES   = 8'd2;
 
     typedef enum logic [2:0] {

@@ -149,7 +149,8 @@ XCn5_31  outn  xn5  cap_cmim  w=2.9u  l=2.9u
 XCpD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 XCnD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 
-* Trim pad, 93 fF a side, set from the extracted core
-XTP      outp  vss  cap_cmim  w=7.85u  l=7.85u
-XTN      outn  vss  cap_cmim  w=7.85u  l=7.85u
+* Trim pad, 122 fF a side, set from the extracted core
+* It centres the band between code 0 at fast and code 63 at slow.
+XTP      outp  vss  cap_cmim  w=8.95u  l=8.95u
+XTN      outn  vss  cap_cmim  w=8.95u  l=8.95u
 .ends cap_array

@@ -10,7 +10,9 @@
 XM1  outp  outn  tail  vss  sg13_lv_nmos  w=64u   l=0.13u  ng=16  ad=12.2p  as=13.4p  pd=70.1u  ps=78.7u
 XM2  outn  outp  tail  vss  sg13_lv_nmos  w=64u   l=0.13u  ng=16  ad=12.2p  as=13.4p  pd=70.1u  ps=78.7u
 
-* Tail, 2.8 mA at 20 uA/um from the ntail line
-* Trimmed from 3 mA to hold the top code's swing under 1.2 V at ff, 85 C
-XM3  tail  ntail vss   vss  sg13_lv_nmos  w=140u  l=0.5u   ng=10  ad=26.6p  as=30.8p  pd=144u   ps=172u
+* Tail, 70 fingers of 2.5 um by 1 um, 8.75 times the ntail diode
+* 3.4 mA at typ with the pair's drains at vdd (3.0 mA at slow, 3.6 mA at
+* fast), about 1.1 % sigma with the bias chain. The long fingers halve the
+* diode's mismatch at the same 20 uA/um.
+XM3  tail  ntail vss   vss  sg13_lv_nmos  w=175u  l=1u     ng=70  ad=33.25p  as=34p  pd=201.6u  ps=207.2u
 .ends vco_core

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from manor.decisions import judge, next_code, bit_under_test
+from manor.decisions import bit_under_test, judge, next_code, window_drift
 
 VDD = 1.2
 STEP = 2e-12
@@ -131,3 +131,37 @@ def test_falling_time_fails():
     t[1000] = t[998]
     with pytest.raises(ValueError):
         judge(t, carrier, gate, div64, band, target=1060, vdd=VDD)
+
+
+def settling_run(first, second, change):
+    """One window from 100 to 200 ns whose carrier steps from first to second Hz at change."""
+    t = np.arange(0, 250e-9, STEP)
+    frequency = np.where(t < change, first, second)
+    carrier = 0.5 * np.sin(2 * np.pi * np.cumsum(frequency) * STEP)
+    gate = np.where((t >= 100e-9) & (t < 200e-9), VDD, 0.0)
+    return t, carrier, gate
+
+
+def test_window_drift_reads_a_late_step():
+    # 10.00 GHz over the first 10 ns of the window, 10.01 GHz after it
+    (start, stop, ppm), = window_drift(*settling_run(10.00e9, 10.01e9, 110e-9), threshold=VDD / 2)
+    assert start == pytest.approx(100e-9, abs=STEP) and stop == pytest.approx(200e-9, abs=STEP)
+    assert ppm == pytest.approx(1e6 * (10.00 / 10.01 - 1), abs=30)
+
+
+def test_window_drift_sign_follows_the_step():
+    (_, _, ppm), = window_drift(*settling_run(10.01e9, 10.00e9, 110e-9), threshold=VDD / 2)
+    assert ppm == pytest.approx(1e6 * (10.01 / 10.00 - 1), abs=30)
+
+
+def test_window_drift_of_a_settled_band_is_small():
+    (_, _, ppm), = window_drift(*settling_run(10.01e9, 10.00e9, 90e-9), threshold=VDD / 2)
+    assert abs(ppm) < 30
+
+
+def test_window_drift_refuses_a_short_window():
+    t, carrier, gate = settling_run(10.0e9, 10.0e9, 0)
+    with pytest.raises(ValueError):
+        window_drift(t, carrier, gate, threshold=VDD / 2, span=60e-9)
+    with pytest.raises(ValueError):
+        window_drift(t[:-1], carrier, gate, threshold=VDD / 2)

@@ -63,6 +63,24 @@ def counts(frequency, duration):
     return {math.floor(edges_in_window), math.ceil(edges_in_window)}
 
 
+def window_drift(t, carrier, gate, threshold, span=10e-9):
+    """(open, close, ppm) for each complete window of the gate.
+
+    ppm is the carrier's frequency over the first span of the window against
+    the frequency over its last span, so a band that is still settling when
+    the window opens shows as a nonzero figure.
+    """
+    t, carrier, gate = increasing(t, carrier, gate)
+    found = []
+    for start, stop in windows(t, gate, threshold):
+        if 2 * span > stop - start:
+            raise ValueError(f"window of {(stop - start) * 1e9:.1f} ns is shorter than two spans")
+        opening = zero_crossing_frequency(t, carrier, start, start + span)
+        closing = zero_crossing_frequency(t, carrier, stop - span, stop)
+        found.append((start, stop, 1e6 * (opening / closing - 1)))
+    return found
+
+
 def judge(t, carrier, gate, div64, band, target, test=True, vdd=1.2, min_amplitude=0.1, ratio_tolerance=0.01):
     """Errors of a run and a line on each, for the decisions seen in it."""
     t, carrier, gate, div64, band = (np.asarray(item, dtype=float) for item in (t, carrier, gate, div64, band))

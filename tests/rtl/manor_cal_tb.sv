@@ -235,15 +235,15 @@ module manor_cal_tb;
 
         // Decision pitch and total time
         for (int i = 1; i < windows && i < 16; i++)
-            check(window_start[i] - window_start[i - 1] == REF_PERIOD * (mode ? 9 : 261),
+            check(window_start[i] - window_start[i - 1] == REF_PERIOD * (mode ? 11 : 263),
                   $sformatf("%s: window %0d started %0.3f ns after the previous", name, i,
                             window_start[i] - window_start[i - 1]));
         if (mode) begin
-            floor_time = (expected_windows == 7) ? 1.6 : 1.35;
-            limit      = (expected_windows == 7) ? 1.7 : 1.45;
+            floor_time = (expected_windows == 7) ? 1.9 : 1.65;
+            limit      = (expected_windows == 7) ? 2.0 : 1.75;
         end else begin
-            floor_time = (expected_windows == 7) ? 45.5 : 39.0;
-            limit      = (expected_windows == 7) ? 46.0 : 39.5;
+            floor_time = (expected_windows == 7) ? 45.8 : 39.3;
+            limit      = (expected_windows == 7) ? 46.3 : 39.8;
         end
         check((done_time - en_time) / 1000.0 >= floor_time && (done_time - en_time) / 1000.0 <= limit,
               $sformatf("%s: calibration took %0.3f us", name, (done_time - en_time) / 1000.0));
@@ -365,7 +365,7 @@ module manor_cal_tb;
 
         // Two decisions soon after en, as in the whole-circuit run
         run_case(1036, 1'b1, EXACT_TEST, "test early decisions");
-        check(window_start[2] - en_time <= 560.0,
+        check(window_start[2] - en_time <= 710.0,
               $sformatf("second decision taken %0.3f ns after en", window_start[2] - en_time));
 
         // Free-running tank frequency
