@@ -12,7 +12,7 @@ VVP     := $(BUILD)/rtl/manor_cal.vvp
 # post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps gmid rtl whole test check clean
+.PHONY: all deps gmid rtl whole layout pictures rules crossings test check clean
 
 # ------------------------------------------------------------------------------
 # Main job: build, then the whole circuit at the typical corner
@@ -53,16 +53,48 @@ $(VVP): $(RTL)
 	iverilog -g2012 -Wall -s manor_cal_cosim -o $@ $(RTL)
 
 # ------------------------------------------------------------------------------
+# Layout: drawn core, its own extractions and cell pictures
+# ------------------------------------------------------------------------------
+
+LAYOUT   := $(BUILD)/layout
+DRAWN    := vco_core varactor cap_array
+GDS      := $(DRAWN:%=$(LAYOUT)/%.gds)
+PICTURES := $(DRAWN:%=doc/layout/%.png)
+
+layout: $(GDS) $(LAYOUT)/varactor_extracted.spice $(LAYOUT)/vco_core_extracted.spice
+
+$(GDS) &: layout/draw.py layout/pcells.py $(DRAWN:%=spice/%.spice) | deps
+	$(PYTHON) layout/draw.py --out $(LAYOUT)
+
+# The project's own extraction: Magic cannot extract the varicaps, and the
+# core's fingers are joined into multi-finger devices for the benches' sake
+$(LAYOUT)/%_extracted.spice: $(LAYOUT)/%.gds layout/extract.py spice/%.spice
+	$(PYTHON) layout/extract.py $< $@ --cell $*
+
+# LU.b and the wide-metal spacing, measured by the project's own script
+rules: $(GDS)
+	$(PYTHON) -m manor.rules $(GDS)
+
+pictures: $(PICTURES)
+
+doc/layout/%.png: $(LAYOUT)/%.gds layout/picture.py
+	klayout -zz -r layout/picture.py -rd gds=$< -rd png=$@ -rd width=480
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
-check: test gmid
+check: test gmid layout rules
 	@for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || exit 1; done
+
+# Shortest block benches at the corner crossings, outside CI
+crossings: deps rtl layout
+	tools/crossings.sh
 
 clean:
 	rm -rf $(BUILD)
