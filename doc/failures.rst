@@ -5,8 +5,9 @@
 MANOR design failures
 =====================
 
-Each failure met while the first cut was built is noted below with its cause
-and its fix.
+Each failure met while the design was built is noted below with its cause
+and its fix. Notes 1 to 17 come from the first cut, and the later notes from
+the corners and the drawn core.
 
 1. Operating point of the divider chain
 ---------------------------------------
@@ -140,16 +141,13 @@ Its q pull-up grew from 3 to 4.5 um, so the stage alone now divides 6.6 GHz
 at ss, 85 C from a clean clock. It still fails with a clock duty of 40 or
 60 %.
 
-15. Open: divider chain at slow, code 63, and at ss, 85 C
----------------------------------------------------------
+15. Divider chain at slow, code 63, and at ss, 85 C
+---------------------------------------------------
 
-At slow, code 63 (12.17 GHz carrier, 6.1 GHz into the converter) gives no
-div64 edges. A tapered inverter chain driven by an ideal pulse cannot carry
-6.2 GHz rail to rail at ss, -40 C, 1.08 V (0.22 to 0.96 V), so the converter's
-driver needs another form. At ss, 1.08 V, 85 C, cml_div2's output swing
-collapses to 30 to 50 mV a side at 13.2 GHz, and the converter's first driver
-inverter, DC-coupled to a stage resting at 0.73 V, switches near 0.5 V and
-sticks low. Both stand in signoff/pending.
+At slow, code 63 (12.17 GHz carrier, 6.1 GHz into the converter) gave no
+div64 edges, and at ss, 1.08 V, 85 C cml_div2's output swing collapsed to
+30 to 50 mV a side at 13.2 GHz. Notes 19 to 21 give the attempts and the
+chain that now divides at every corner.
 
 16. Settings vector written with the transient's scale
 ------------------------------------------------------
@@ -168,3 +166,151 @@ At fast, ngspice wrote two points at one time (455.35 ns) around a
 breakpoint, and the decision reader refused the waveform as not increasing
 in time. The reader now keeps the later of two points at one time and still
 refuses time that falls.
+
+18. Divide bench read the carrier with Gear at 2 ps
+---------------------------------------------------
+
+The divide bench ran Gear at 2 ps and read code 63 at slow as 12.17 GHz,
+0.4 % below the same run with the frequency benches' integration (12.22 GHz),
+so the chain was proven below the carrier that it must carry. The bench now
+includes ``benches/integration.inc``. At typ, code 63, trapezoidal at 1.4 ps
+and Gear at 0.7 ps read 12.3377 and 12.3382 GHz and the TSPC nodes show no
+point-to-point ringing, so the trapezoidal run is kept (76 s of CPU for one
+code against 141 s with Gear).
+
+19. First TSPC stage at 6.3 GHz at slow
+---------------------------------------
+
+The specified chain needs its first TSPC stage to toggle at up to 6.3 GHz
+from the converter's edge at ss, 1.08 V, -40 C. Four attempts were recorded
+there, the later three on the stage with a second stage as its load.
+
+1. The first cut at code 63 (6.11 GHz into the converter) gave no div64
+   edge.
+2. From an ideal 50 % clock with 15 ps edges the stage divides 7 GHz and
+   fails at 8 GHz, at -40 C and at 85 C.
+3. Behind three inverters driven by an ideal pulse, five tapers were tried.
+   None divides above 5.0 GHz and all fail at 6.0 GHz, where the clock on
+   the stage reaches only 0.82 to 0.89 V, because the last PMOS cannot lift
+   the 14 um of TSPC clock gates to vdd within the 83 ps half period.
+4. The stage scaled to 0.6 of its widths divides 6.3 GHz but not 6.6 GHz
+   from the ideal clock, no longer clocks the next stage, and fails at 5 GHz
+   behind a driver.
+
+A real converter edge is slower than the ideal pulse of attempts 3 and 4, so
+no TSPC stage fed from it can toggle at 6.3 GHz at slow. The chain now has a
+second CML divide-by-2 ahead of the converter and four TSPC stages, so that
+the first TSPC stage sees at most 1.6 GHz and the converter at most 3.2 GHz.
+The change was read by a reviewer who had no part in it (doc/design_review.rst,
+section 4).
+
+20. CML divider at ss, 85 C
+---------------------------
+
+At ss, 1.08 V, 85 C the first cut's cml_div2 gave 2 mV of output at
+12.1 GHz. Its clock devices sat at 0.16 V drain-source, its latch pairs
+needed about 0.69 V of gate-source voltage, and the latch gain fell below
+one. The first divider now has 487 ohm loads, 10 um pairs and 700 uA a clock
+device (about 0.3 V of differential output at ss, 85 C). The same sizing as
+the second divider runs free at slow (ratio 3 to 4) and dies at ss, 85 C,
+because its latch decays in the longer phases at 6 GHz. The second divider
+therefore has 1.07 kohm loads, 8 um pairs and 300 uA a clock device, and
+divides 6 GHz from 0.1 V a side at slow and at ss, 85 C. cml_div2 takes the
+load length and the device widths as parameters.
+
+21. Hand-run decks without the kit's OSDI models
+------------------------------------------------
+
+An ngspice deck run by hand with the kit's corner libraries stopped with
+"Unable to find definition of model" on every MOS. The kit's PSP and resistor
+models are OSDI and load only through ``osdi`` lines in ``.spiceinit``, so a
+deck run outside signoff needs a ``.spiceinit`` with the same lines (as
+tools/gmid/tables.py writes).
+
+22. Dummy unit's top-plate jumper
+---------------------------------
+
+The bank's dummy unit has both plates on vss, so its TopMetal1 plate is tied
+to its Metal5 plate through a TopVia1 beside the MIM. The first jumper, a
+1.64 um square over the plate's corner, failed TM1.a at the inner corners.
+The jumper is now a band 1.7 um tall across the plate, and the array pitch
+went from 5.7 to 5.8 um to keep TM1.b to the next plate.
+
+23. outn bus one column short
+-----------------------------
+
+The first cap_array failed LVS with three top plates on no port. The outn bus
+took its end from the columns of both sides and stopped at the last outp
+column. Each bus now ends at the last column of its own side.
+
+24. outp to outn coupling in the bank
+-------------------------------------
+
+With outp and outn columns interleaved, the extraction held 39 fF from outp
+to outn, mostly between the TopMetal2 straps, which is 78 fF a side across
+the tank and more than the whole wiring budget. The outp units now form one
+8 by 8 block and the outn units its mirror image 12 um away, both with the
+same common-centroid map, and no capacitor between outp and outn is left in
+the extraction.
+
+25. Drain metal beside the tail
+-------------------------------
+
+The first vco_core ran Metal2 over every diffusion strip for the whole finger
+and extracted 25 fF from each of outp and outn to tail. Metal2 and its vias
+now stay inside the band of the strip's own net, which halves it to 13 fF a
+side.
+
+26. Mirrored gate bar across the varicap
+----------------------------------------
+
+The varactor's outn gate bar ran from the coupling cap across the whole
+varicap, because its inner end was mirrored twice, and came within 0.04 um of
+a G2 finger (M1.b, M1.e). The bar now ends on the varicap's own gate pin.
+
+27. SalBlock between divider resistors
+--------------------------------------
+
+The three tap-divider resistors first sat 0.8 um apart, which left their
+SalBlock 0.40 um apart against Sal.b (0.42 um). They are now 1.0 um apart.
+
+28. Varicap text lost in the project's extraction
+-------------------------------------------------
+
+The first layout/extract.py kept only the top cell's labels after
+flattening, and the kit's LVS deck found no sg13_hv_svaricap, because it
+knows a varicap by the text "SVaricap" that its PCell writes on the TEXT
+layer. The flattened cell now keeps every text of the device cells.
+
+29. Magic reads the varicaps as MOS
+-----------------------------------
+
+Magic extracts each drawn varicap as two sg13_lv_pmos of 0.22 by 0.17 um,
+with the gates as diodes. The varactor's own netlist therefore takes its
+devices from the kit's KLayout deck and only the wiring capacitance from
+Magic. Magic also gives the resistor bodies and the varicaps' uncontacted
+implant pads nodes of their own, and their 9.4 fF (of 75.5 fF) sit on no
+labelled net and are left out.
+
+30. Bench figures lost between analyses
+---------------------------------------
+
+The varactor bench first kept each analysis's result in a vector, and ngspice
+could not read it after the next ``ac`` ("RHS invalid"), because a vector
+belongs to the plot of its own analysis. Each figure is now kept in a shell
+variable (``set name = $&vector``), which outlives the plot.
+
+31. Finger-by-finger extraction of the core
+-------------------------------------------
+
+Magic gives vco_core as 104 single-finger transistors, and the noise bench at
+typ then took 108 s of CPU against 42 s on the schematic. The core now has
+the project's own extraction: the kit's deck finds the fingers,
+layout/extract.py joins those on the same nets into one device with ng set,
+and Magic's wiring capacitance is added (58 s). With pre_layout=0, as signoff
+writes Magic's devices, the core read 74.6 fF a side against 104.9 fF for
+signoff's finger-by-finger netlist. A run of the pair alone shows why: 16
+single-finger devices give 100.5 fF a side and one 16-finger device 69.5 fF
+with pre_layout=0, and 98.3 fF with pre_layout=1. The joined devices keep
+pre_layout=1, the model's own estimate of gate fringe and overlap, and the
+core reads 100.8 fF a side, 4 % under the finger-by-finger netlist.
