@@ -377,15 +377,17 @@ def draw_vco_core(plan, devices):
 
 
 # ------------------------------------------------------------------------------
-# cap_array: 8 x 8 common-centroid bank with trim pads
+# cap_array: 8 x 8 bank of column groups in vss frames, with trim pads
 # ------------------------------------------------------------------------------
 
-SIDE = 8          # positions a side
-TRACKS = 7        # Metal3 tracks under each column: bits 0 to 5, then vss
-TRACK_PITCH = 0.8
-BLOCK_GAP = 12.0  # between the outp and outn blocks
-BUS_PITCH = 1.2
-VSS = 6
+SIDE = 8              # positions a side
+SHIELD = 0.5          # vss line width, Metal5
+SHIELD_GAP = 1.5      # bottom plate edge to vss line
+NECK = 0.5            # Metal5 joining a group's plates, along both edges
+EXIT = 1.0            # Metal4 exit of a group at the lower edge
+SIDE_EXIT = 0.4       # Metal4 exit of a small bit across the inner line
+BLOCK_GAP = 12.0      # between the inner vss lines of the outp and outn blocks
+SMALL = (2, 0, 1, "dummy")  # inner column, from the bottom up
 
 
 def bank_plan():
@@ -413,24 +415,34 @@ def bank_plan():
     }
 
 
-def centroid_map(counts):
-    """{(row, column): bit or "dummy"}, every bit but 0 in pairs mirrored through the centre."""
-    middle = (SIDE - 1) / 2
-    pairs = sorted(((row, column), (SIDE - 1 - row, SIDE - 1 - column))
-                   for row in range(SIDE) for column in range(SIDE)
-                   if (row, column) < (SIDE - 1 - row, SIDE - 1 - column))
-    pairs.sort(key=lambda pair: ((pair[0][0] - middle) ** 2 + (pair[0][1] - middle) ** 2, pair))
-    placed = {pairs[0][0]: 0, pairs[0][1]: "dummy"}
-    wanted = {bit: count // 2 for bit, count in counts.items() if bit}
-    given = dict.fromkeys(wanted, 0)
-    # Each next pair, from the centre out, goes to the bit that is least filled (the
-    # smaller bit on a tie), so every bit spreads over the whole radius.
-    for pair in pairs[1:]:
-        bit = min((bit for bit in wanted if given[bit] < wanted[bit]),
-                  key=lambda bit: (given[bit] / wanted[bit], bit))
-        given[bit] += 1
-        placed[pair[0]] = placed[pair[1]] = bit
+def column_map(counts):
+    """{(row, column): bit or "dummy"}: whole columns of the large bits from the outer
+    edge in, and the small bits and the dummy in the inner column."""
+    columns = []
+    for bit in sorted(counts, reverse=True):
+        if counts[bit] >= SIDE:
+            if counts[bit] % SIDE:
+                raise SystemExit(f"bit {bit} does not fill whole columns")
+            columns += [bit] * (counts[bit] // SIDE)
+    small = [bit for bit in SMALL for _ in range(1 if bit == "dummy" else counts.get(bit, 0))]
+    missing = {bit for bit in counts if counts[bit] < SIDE} - set(SMALL)
+    if len(columns) != SIDE - 1 or len(small) != SIDE or missing:
+        raise SystemExit("cap_array: the bits do not fill seven columns and the inner one")
+    placed = {(row, column): bit for column, bit in enumerate(columns) for row in range(SIDE)}
+    placed.update({(row, SIDE - 1): bit for row, bit in enumerate(small)})
     return placed
+
+
+def groups(placed):
+    """Runs of one bit down each column: (bit, column, first row, last row)."""
+    found = []
+    for column in range(SIDE):
+        start = 0
+        for row in range(1, SIDE + 1):
+            if row == SIDE or placed[(row, column)] != placed[(start, column)]:
+                found.append((placed[(start, column)], column, start, row - 1))
+                start = row
+    return found
 
 
 def draw_cap_array(plan, devices):
@@ -438,23 +450,32 @@ def draw_cap_array(plan, devices):
     unit_cell, trim_cell = devices["cap_array_unit"], devices["cap_array_trim"]
     w, trim = plan["unit"], plan["trim"]
     plate, trim_plate = extent(unit_cell, "TopMetal1"), extent(trim_cell, "TopMetal1")
-    pitch = snap(max(w + 2.9, 5.8))
-    placed = centroid_map(plan["counts"])
+    bottom = extent(unit_cell, "Metal5")
+    placed = column_map(plan["counts"])
+
+    # Every column has a vss line on either side at the same distance, so that each
+    # unit carries the same load and no two bits face each other. Units of one bit
+    # in a column are joined by Metal5 necks along the plate edges. The necks stay
+    # clear of the TopMetal2 strap, because bottom plate under the strap couples to
+    # outp, and a lone unit would then couple less than a unit in a run.
+    row_pitch = snap(max(w + 2.9, 5.8))
+    pitch = snap(bottom[2] - bottom[0] + 2 * SHIELD_GAP + SHIELD)
+    x_of = [column * pitch for column in range(SIDE)]
+    y_of = [row * row_pitch for row in range(SIDE)]
+    lines = [x + bottom[0] - SHIELD_GAP - SHIELD for x in x_of + [SIDE * pitch]]
+    low = bottom[1] - SHIELD_GAP
+    high = y_of[-1] + bottom[3] + SHIELD_GAP
+    bus_y = low - SHIELD - 1.0 - 0.6
+    trim_y = high + SHIELD + 1.2
 
     # The outp block is drawn in its own x, and the outn block is its mirror image
-    # across the middle, so the two sides meet only along one column.
-    block = (SIDE - 1) * pitch + w
-    middle = block + BLOCK_GAP / 2
-    y_of = [row * pitch for row in range(SIDE)]
-    top = y_of[-1] + w + 0.6
-    buses = [-0.6 - 1.4 - k * BUS_PITCH for k in range(TRACKS)]
-    trim_y = top + 3.0
-    ring_x0, ring_x1 = -4.5, 2 * middle + 4.5
-    ring_y0 = buses[-1] - 2.0
+    # across the middle. The large bits sit from the outer edge in, so that a bit's
+    # outp and outn columns lie mirrored about the middle, and a gradient across the
+    # bank cancels between the two sides to first order.
+    middle = lines[-1] + SHIELD + BLOCK_GAP / 2
+    ring_x0, ring_x1 = lines[0] - 3.0, 2 * middle - lines[0] + 3.0
+    ring_y0 = bus_y - 2.0
     ring_y1 = trim_y + trim + 0.6 + 2.0
-
-    def track_x(column, bit):
-        return column * pitch + w / 2 + (bit - 3) * TRACK_PITCH
 
     for side in ("p", "n"):
         def fx(x, side=side):
@@ -471,53 +492,54 @@ def draw_cap_array(plan, devices):
             left, right = sorted((fx(x0), fx(x1)))
             stack(cell, left, y0, right, y1, low, high)
 
-        # Units, each with its plate stack onto the track of its bit
-        spans = {}
-        for column in range(SIDE):
-            x = column * pitch
-            for row in range(SIDE):
-                y = y_of[row]
-                cx, cy = x + w / 2, y + w / 2
-                cell.add(gdstk.Reference(unit_cell, (snap(min(fx(x), fx(x + w))), snap(y))))
-                bit = placed[(row, column)]
-                if bit == "dummy":
-                    # Top plate to bottom plate, which is vss, through a TopVia1 beside the MIM
-                    box("Metal5", x + w, y + w, x + w + 0.83, y + w + 0.83)
-                    box("TopVia1", x + w + 0.31, y + w + 0.31, x + w + 0.73, y + w + 0.73)
-                    box("TopMetal1", x + plate[0], y + w + 1.34 - 1.7, x + w + 1.34, y + w + 1.34)
-                    bit = VSS
-                else:
-                    box("TopVia2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
-                tx = track_x(column, bit)
-                landing = min(max(tx, x - 0.3), x + w + 0.3)
-                box("Metal4", min(tx, landing) - 0.16, cy - 0.3, max(tx, landing) + 0.16, cy + 0.3)
-                box("Metal3", tx - 0.16, cy - 0.3, tx + 0.16, cy + 0.3)
-                holes("Via3", tx - 0.095, cy - 0.095, tx + 0.095, cy + 0.095)
-                box("Metal5", landing - 0.16, cy - 0.3, landing + 0.16, cy + 0.3)
-                holes("Via4", landing - 0.095, cy - 0.095, landing + 0.095, cy + 0.095)
-                spans[(column, bit)] = max(spans.get((column, bit), cy), cy)
-
-            # TopMetal2 strap up to the bus
+        # Units, top plates onto the column's TopMetal2 strap
+        for (row, column), bit in placed.items():
+            x, y = x_of[column], y_of[row]
+            cx, cy = x + w / 2, y + w / 2
+            cell.add(gdstk.Reference(unit_cell, (snap(min(fx(x), fx(x + w))), snap(y))))
+            if bit == "dummy":
+                # Top plate to bottom plate, which is vss, through a TopVia1 beside the MIM
+                box("Metal5", x + w, y + w, x + w + 0.83, y + w + 0.83)
+                box("TopVia1", x + w + 0.31, y + w + 0.31, x + w + 0.73, y + w + 0.73)
+                box("TopMetal1", x + plate[0], y + w + 1.34 - 1.7, x + w + 1.34, y + w + 1.34)
+            else:
+                box("TopVia2", cx - 0.45, cy - 0.45, cx + 0.45, cy + 0.45)
+        for x in x_of:
             box("TopMetal2", x + w / 2 - 1.0, y_of[0] + w / 2 - 1.0, x + w / 2 + 1.0, trim_y + trim_plate[1] + 0.1)
 
-        # Tracks down to the buses, each only as high as its top unit
+        # Column groups: exit down to the bus from row 0, else across the inner line
         reach = {}
-        for (column, bit), high in spans.items():
-            tx = track_x(column, bit)
-            box("Metal3", tx - 0.15, buses[bit], tx + 0.15, high + 0.3)
-            holes("Via3", tx - 0.095, buses[bit] + 0.06, tx + 0.095, buses[bit] + 0.34)
-            reach.setdefault(bit, []).append(tx)
-
-        # Each bus spans only its own tracks and the port below the block's middle,
-        # so that a small bit carries little bus. vss runs out to the ring.
-        for bit, xs in sorted(reach.items()):
-            y = buses[bit]
-            if bit == VSS:
-                box("Metal4", ring_x0 - 0.6, y, max(xs) + 0.3, y + 0.4)
-                pile(ring_x0 - 0.6, y - 0.1, ring_x0, y + 0.5, "Metal1", "Metal4")
+        for bit, column, first, last in groups(placed):
+            x = x_of[column]
+            cx = x + w / 2
+            for edge in (x + bottom[0], x + bottom[2] - NECK):
+                box("Metal5", edge, y_of[first] + bottom[1], edge + NECK, y_of[last] + bottom[3])
+            if bit == "dummy":
+                box("Metal5", x + bottom[2], y_of[first] + bottom[1], lines[column + 1] + SHIELD, y_of[last] + bottom[3])
+                continue
+            if first == 0:
+                box("Metal4", cx - EXIT / 2, bus_y, cx + EXIT / 2, y_of[0] + w / 2)
+                holes("Via4", cx - EXIT / 2 + 0.06, y_of[0], cx + EXIT / 2 - 0.06, y_of[0] + w / 2 - 0.06)
+                reach.setdefault(bit, []).append(cx)
             else:
-                box("Metal4", min(xs + [block / 2]) - 0.3, y, max(xs + [block / 2]) + 0.3, y + 0.4)
-                label(cell, f"x{side}{bit}", "Metal4", fx(block / 2), y + 0.2)
+                cy = y_of[(first + last) // 2] + w / 2
+                end = lines[column + 1] + SHIELD + 0.3
+                box("Metal4", x + w - 0.5, cy - SIDE_EXIT / 2, end, cy + SIDE_EXIT / 2)
+                holes("Via4", x + w - 0.5, cy - SIDE_EXIT / 2, x + w + 0.5, cy + SIDE_EXIT / 2)
+                label(cell, f"x{side}{bit}", "Metal4", fx(end - 0.15), cy)
+
+        # Buses, each under its own columns only
+        for bit, xs in sorted(reach.items()):
+            box("Metal4", min(xs) - EXIT / 2, bus_y, max(xs) + EXIT / 2, bus_y + 0.6)
+            label(cell, f"x{side}{bit}", "Metal4", fx((min(xs) + max(xs)) / 2), bus_y + 0.3)
+
+        # vss frame: a line beside every column, closed above and below, out to the ring
+        for x in lines:
+            box("Metal5", x, low - SHIELD, x + SHIELD, high + SHIELD)
+        box("Metal5", lines[0], low - SHIELD, lines[-1] + SHIELD, low)
+        box("Metal5", lines[0], high, lines[-1] + SHIELD, high + SHIELD)
+        box("Metal5", ring_x0 - 0.6, low - SHIELD, lines[0], low)
+        pile(ring_x0 - 0.6, low - SHIELD - 0.2, ring_x0, low + 0.2, "Metal1", "Metal5")
 
         # Trim pad under the TopMetal2 bus, its bottom plate tied to the ring
         cell.add(gdstk.Reference(trim_cell, (snap(min(fx(0), fx(trim))), snap(trim_y))))
@@ -525,8 +547,8 @@ def draw_cap_array(plan, devices):
         pile(ring_x0 - 0.6, trim_y, ring_x0, trim_y + 1.2, "Metal1", "Metal5")
         holes("TopVia2", trim_plate[0] + 0.5, trim_y + trim_plate[1] + 0.5, trim_plate[2] - 0.5, trim_y + trim_plate[3] - 0.5)
         bus_y0, bus_y1 = trim_y + trim_plate[1], trim_y + trim_plate[3]
-        box("TopMetal2", trim_plate[0], bus_y0, (SIDE - 1) * pitch + w / 2 + 1.0, bus_y1)
-        label(cell, "outp" if side == "p" else "outn", "TopMetal2", fx(block / 2), (bus_y0 + bus_y1) / 2)
+        box("TopMetal2", trim_plate[0], bus_y0, x_of[-1] + w / 2 + 1.0, bus_y1)
+        label(cell, "outp" if side == "p" else "outn", "TopMetal2", fx(x_of[SIDE // 2]), (bus_y0 + bus_y1) / 2)
 
     tie_ring(cell, ring_x0, ring_y0, ring_x1, ring_y1)
     label(cell, "vss", "Metal1", ring_x0 - 0.3, (ring_y0 + ring_y1) / 2)
@@ -593,14 +615,15 @@ def draw_varactor(plan, devices):
     # Gate resistor and coupling cap sizes
     mim = extent(couple, "MIM")
     cap_w = mim[2] - mim[0]
-    couple_plate = extent(couple, "TopMetal1")
     pads = sorted(boxes(gate, "Metal1"), key=lambda box: box[1])
     pitch = cap_w + 1.2 + SECTION_GAP
 
-    # Columns from the axis outwards (outp side; outn is the mirror image)
+    # Columns from the axis outwards (outp side; outn is the mirror image): gate
+    # resistor, the gate's stack up to TopMetal1, then the coupling cap
     resistor_x = -7.3
-    cap_right = -8.7
-    tap_x = {2: -10.85, 3: -11.45}
+    riser = (resistor_x - 2.1, resistor_x - 0.4)
+    cap_right = riser[0] - 1.0
+    tap_x = {2: cap_right - 2.15, 3: cap_right - 2.75}
     ring_x = -(cap_w - cap_right + 0.6 + 1.3)
 
     sections = [n * pitch for n in range(3)]
@@ -633,12 +656,16 @@ def draw_varactor(plan, devices):
             cell.add(gdstk.Reference(gate, (snap(min(fx(resistor_x), fx(resistor_x + 0.5))), snap(ry))))
             px0, px1 = resistor_x + pads[0][0], resistor_x + pads[0][2]
 
-            # Coupling cap outside it, bottom plate on the gate bar
+            # Coupling cap outside it, top plate on the gate bar through the riser
             cell.add(gdstk.Reference(couple, (snap(min(fx(cap_right - cap_w), fx(cap_right))),
                                               snap(base + height / 2 - cap_w / 2))))
-            box("Metal1", cap_right, bar[0], gate_edge, bar[1])
-            label(cell, f"g{side}{k}", "Metal1", fx(cap_right + 1.2), (bar[0] + bar[1]) / 2)
-            pile(cap_right, bar[0] - 0.1, cap_right + 0.6, bar[1] + 0.1, "Metal1", "Metal5")
+            middle = (bar[0] + bar[1]) / 2
+            box("Metal1", riser[0], bar[0], gate_edge, bar[1])
+            label(cell, f"g{side}{k}", "Metal1", fx((riser[1] + gate_edge) / 2), middle)
+            # A small stack up to Metal5 keeps the gate's load to the substrate low
+            pile(riser[1] - 0.7, middle - 0.35, riser[1], middle + 0.35, "Metal1", "Metal5")
+            box("TopVia1", riser[1] - 0.56, middle - 0.21, riser[1] - 0.14, middle + 0.21)
+            box("TopMetal1", cap_right - 1.0, middle - 0.85, riser[1] + 0.3, middle + 0.85)
 
             # Bias end: vss at the ring for the first section, else its tap line
             if k == 1:
@@ -678,13 +705,15 @@ def draw_varactor(plan, devices):
             stack(cell, x - 0.16, y0, x + 0.16, y1, "Metal2", "Metal3")
             rect(cell, "Metal3", x - 0.16, y0, x + 0.16, links[k][1])
 
-    # outp and outn straps over the coupling caps' top plates
+    # outp and outn: the coupling caps' bottom plates joined across the section gaps
     cap_mid = cap_right - cap_w / 2
-    low = sections[0] + height / 2 - cap_w / 2 + couple_plate[1]
-    high = sections[-1] + height / 2 - cap_w / 2 + couple_plate[3]
+    bottom_plate = extent(couple, "Metal5")
     for x, net in ((cap_mid, "outp"), (-cap_mid, "outn")):
-        rect(cell, "TopMetal1", x - 1.0, low, x + 1.0, high)
-        label(cell, net, "TopMetal1", x, (low + high) / 2)
+        for base, above in zip(sections, sections[1:]):
+            y0 = base + height / 2 - cap_w / 2 + bottom_plate[3]
+            y1 = above + height / 2 - cap_w / 2 + bottom_plate[1]
+            rect(cell, "Metal5", x - 1.0, y0, x + 1.0, y1)
+        label(cell, net, "Metal5", x, sections[1] + height / 2)
 
     ring_y1 = sections[-1] + height / 2 + cap_w / 2 + 0.6 + 1.3
     tie_ring(cell, ring_x, ring_y0, -ring_x, ring_y1)

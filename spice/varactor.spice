@@ -19,17 +19,19 @@ XRD2  tap2  tap3  vss   rhigh  w=4u  l=3.52u
 XRD3  tap3  vdd   vss   rhigh  w=4u  l=7.16u
 
 * Varactor pairs, wells on vt
-XV1   gp1   vt    gn1   vss  sg13_hv_svaricap  l=0.5u  w=9.74u  Nx=2
-XV2   gp2   vt    gn2   vss  sg13_hv_svaricap  l=0.5u  w=9.74u  Nx=2
-XV3   gp3   vt    gn3   vss  sg13_hv_svaricap  l=0.5u  w=9.74u  Nx=2
+XV1   gp1   vt    gn1   vss  sg13_hv_svaricap  l=0.6u  w=9.74u  Nx=2
+XV2   gp2   vt    gn2   vss  sg13_hv_svaricap  l=0.6u  w=9.74u  Nx=2
+XV3   gp3   vt    gn3   vss  sg13_hv_svaricap  l=0.6u  w=9.74u  Nx=2
 
 * Coupling caps, 120 fF
-XCP1  outp  gp1   cap_cmim  w=8.94u  l=8.94u
-XCN1  outn  gn1   cap_cmim  w=8.94u  l=8.94u
-XCP2  outp  gp2   cap_cmim  w=8.94u  l=8.94u
-XCN2  outn  gn2   cap_cmim  w=8.94u  l=8.94u
-XCP3  outp  gp3   cap_cmim  w=8.94u  l=8.94u
-XCN3  outn  gn3   cap_cmim  w=8.94u  l=8.94u
+* The bottom plate (second node) sits on the tank side, where its 2.6 fF to
+* the substrate is swamped, rather than on the gate, where it dilutes the slope.
+XCP1  gp1   outp  cap_cmim  w=8.94u  l=8.94u
+XCN1  gn1   outn  cap_cmim  w=8.94u  l=8.94u
+XCP2  gp2   outp  cap_cmim  w=8.94u  l=8.94u
+XCN2  gn2   outn  cap_cmim  w=8.94u  l=8.94u
+XCP3  gp3   outp  cap_cmim  w=8.94u  l=8.94u
+XCN3  gn3   outn  cap_cmim  w=8.94u  l=8.94u
 
 * Gate bias resistors, 5 kohm
 * Their noise moves the varactor directly, and they set the time constant

@@ -23,29 +23,50 @@ COUNTS = {0: 1, 1: 2, 2: 4, 3: 8, 4: 16, 5: 32}
 
 
 # ------------------------------------------------------------------------------
-# Common-centroid map
+# Bank placement
 # ------------------------------------------------------------------------------
 
 def test_every_position_holds_one_unit():
-    placed = draw.centroid_map(COUNTS)
+    placed = draw.column_map(COUNTS)
     assert len(placed) == 64
     assert Counter(placed.values()) == Counter({**COUNTS, "dummy": 1})
 
 
-def test_bits_are_mirrored_through_the_centre():
-    placed = draw.centroid_map(COUNTS)
-    for (row, column), bit in placed.items():
-        mirror = placed[(7 - row, 7 - column)]
-        if bit in (0, "dummy"):
-            assert {bit, mirror} == {0, "dummy"}
-        else:
-            assert mirror == bit, (row, column)
+def test_large_bits_fill_columns_from_the_outer_edge():
+    placed = draw.column_map(COUNTS)
+    columns = [{placed[(row, column)] for row in range(8)} for column in range(7)]
+    assert columns == [{5}, {5}, {5}, {5}, {4}, {4}, {3}]
 
 
-def test_lsb_and_dummy_sit_at_the_centre():
-    placed = draw.centroid_map(COUNTS)
-    centre = {(3, 3), (3, 4), (4, 3), (4, 4)}
-    assert {position for position, bit in placed.items() if bit in (0, "dummy", 1)} == centre
+def test_large_bits_centre_on_the_middle_row():
+    placed = draw.column_map(COUNTS)
+    for bit in (3, 4, 5):
+        rows = [row for (row, _), found in placed.items() if found == bit]
+        assert sum(rows) / len(rows) == 3.5
+
+
+def test_every_group_reaches_the_lower_edge_or_the_inner_side():
+    found = draw.groups(draw.column_map(COUNTS))
+    assert {(bit, column) for bit, column, first, _ in found if first > 0} == {(0, 7), (1, 7), ("dummy", 7)}
+    assert len([group for group in found if group[0] == 5]) == 4
+
+
+def test_groups_follow_each_run_down_a_column():
+    column = [2, 2, 0, 1, 1, 1, 5, 5]
+    placed = {(row, 0): bit for row, bit in enumerate(column)}
+    placed.update({(row, other): 5 for row in range(8) for other in range(1, 8)})
+    runs = [group for group in draw.groups(placed) if group[1] == 0]
+    assert runs == [(2, 0, 0, 1), (0, 0, 2, 2), (1, 0, 3, 5), (5, 0, 6, 7)]
+
+
+def test_partial_column_fails():
+    with pytest.raises(SystemExit):
+        draw.column_map({**COUNTS, 4: 12, 3: 12})
+
+
+def test_small_bit_missing_from_the_inner_column_fails():
+    with pytest.raises(SystemExit):
+        draw.column_map({6: 1, 1: 2, 2: 4, 3: 8, 4: 16, 5: 32})
 
 
 # ------------------------------------------------------------------------------
