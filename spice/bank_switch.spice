@@ -50,8 +50,8 @@ XRP0  xp0    bias0  vss   rhigh  w=0.5u  l=7.35u
 XRN0  xn0    bias0  vss   rhigh  w=0.5u  l=7.35u
 XHP0  xp0    gate0  bias0  vss   sg13_lv_nmos  w=0.15u l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 XHN0  xn0    gate0  bias0  vss   sg13_lv_nmos  w=0.15u l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-CWP0  xp0    vss      1f    $ wire-load estimate
-CWN0  xn0    vss      1f    $ wire-load estimate
+CWP0  xp0    vss      0.5f     $ wire-load estimate, switch side
+CWN0  xn0    vss      0.5f     $ wire-load estimate, switch side
 
 * Bit 1
 XG1N  gate1  band1  glow   vss   sg13_lv_nmos  w=1u    l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -65,8 +65,8 @@ XRP1  xp1    bias1  vss   rhigh  w=0.5u  l=7.35u
 XRN1  xn1    bias1  vss   rhigh  w=0.5u  l=7.35u
 XHP1  xp1    gate1  bias1  vss   sg13_lv_nmos  w=0.3u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XHN1  xn1    gate1  bias1  vss   sg13_lv_nmos  w=0.3u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-CWP1  xp1    vss      4f    $ wire-load estimate
-CWN1  xn1    vss      4f    $ wire-load estimate
+CWP1  xp1    vss      1f       $ wire-load estimate, switch side
+CWN1  xn1    vss      1f       $ wire-load estimate, switch side
 
 * Bit 2
 XG2N  gate2  band2  glow   vss   sg13_lv_nmos  w=1u    l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -80,8 +80,8 @@ XRP2  xp2    bias2  vss   rhigh  w=0.5u  l=7.35u
 XRN2  xn2    bias2  vss   rhigh  w=0.5u  l=7.35u
 XHP2  xp2    gate2  bias2  vss   sg13_lv_nmos  w=0.6u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XHN2  xn2    gate2  bias2  vss   sg13_lv_nmos  w=0.6u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-CWP2  xp2    vss      10f    $ wire-load estimate
-CWN2  xn2    vss      10f    $ wire-load estimate
+CWP2  xp2    vss      2f       $ wire-load estimate, switch side
+CWN2  xn2    vss      2f       $ wire-load estimate, switch side
 
 * Bit 3
 XG3N  gate3  band3  glow   vss   sg13_lv_nmos  w=1u    l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -95,8 +95,8 @@ XRP3  xp3    bias3  vss   rhigh  w=0.5u  l=7.35u
 XRN3  xn3    bias3  vss   rhigh  w=0.5u  l=7.35u
 XHP3  xp3    gate3  bias3  vss   sg13_lv_nmos  w=1.2u  l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
 XHN3  xn3    gate3  bias3  vss   sg13_lv_nmos  w=1.2u  l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
-CWP3  xp3    vss      22f    $ wire-load estimate
-CWN3  xn3    vss      22f    $ wire-load estimate
+CWP3  xp3    vss      4f       $ wire-load estimate, switch side
+CWN3  xn3    vss      4f       $ wire-load estimate, switch side
 
 * Bit 4
 XG4N  gate4  band4  glow   vss   sg13_lv_nmos  w=2u    l=0.13u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -110,8 +110,8 @@ XRP4  xp4    bias4  vss   rhigh  w=0.5u  l=7.35u
 XRN4  xn4    bias4  vss   rhigh  w=0.5u  l=7.35u
 XHP4  xp4    gate4  bias4  vss   sg13_lv_nmos  w=2.4u  l=0.13u  ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u
 XHN4  xn4    gate4  bias4  vss   sg13_lv_nmos  w=2.4u  l=0.13u  ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u
-CWP4  xp4    vss      46f    $ wire-load estimate
-CWN4  xn4    vss      46f    $ wire-load estimate
+CWP4  xp4    vss      8f       $ wire-load estimate, switch side
+CWN4  xn4    vss      8f       $ wire-load estimate, switch side
 
 * Bit 5
 XG5N  gate5  band5  glow   vss   sg13_lv_nmos  w=4u    l=0.13u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
@@ -125,6 +125,6 @@ XRP5  xp5    bias5  vss   rhigh  w=0.5u  l=7.35u
 XRN5  xn5    bias5  vss   rhigh  w=0.5u  l=7.35u
 XHP5  xp5    gate5  bias5  vss   sg13_lv_nmos  w=4.8u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
 XHN5  xn5    gate5  bias5  vss   sg13_lv_nmos  w=4.8u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
-CWP5  xp5    vss      94f    $ wire-load estimate
-CWN5  xn5    vss      94f    $ wire-load estimate
+CWP5  xp5    vss      16f      $ wire-load estimate, switch side
+CWN5  xn5    vss      16f      $ wire-load estimate, switch side
 .ends bank_switch

@@ -151,6 +151,6 @@ XCnD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 
 * Trim pad, 122 fF a side, set from the extracted core
 * It centres the band between code 0 at fast and code 63 at slow.
-XTP      outp  vss  cap_cmim  w=8.95u  l=8.95u
-XTN      outn  vss  cap_cmim  w=8.95u  l=8.95u
+XTP      outp  vss  cap_cmim  w=7.1u  l=7.1u
+XTN      outn  vss  cap_cmim  w=7.1u  l=7.1u
 .ends cap_array
