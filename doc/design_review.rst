@@ -57,9 +57,9 @@ in the project covers the finding today.
        sees at the slow and hot low-supply corners.
      - moderate
      - cml2cmos with its own current and the TSPC stage sized for 6.6 GHz.
-     - divide bench at codes 0 and 63, every corner: met at typ and fast,
-       missed at slow code 63 and at the ss, 85 C crossing (listed in
-       signoff/pending)
+     - divide bench at codes 0 and 63, every corner, and the project's row
+       divide_slow_hot (ss, 85 C, 1.08 V). The chain that meets them is in
+       section 4
    * - R6
      - DC-coupled cml_div2 clock inputs leave its pair in triode at slow.
      - moderate
@@ -147,9 +147,10 @@ gave three more cases. They are listed below with what was done.
        the wiring estimate drops slow code 63 from 12.0 to about 11.6 GHz
        while the schematic run still passes.
      - serious
-     - The tune and noise benches must load the extracted vco_core, varactor
-       and cap_array at each corner once the core is drawn.
-     - none yet (the core is not drawn; listed in signoff/pending)
+     - The three cells are drawn and their layout keys are in
+       signoff/manor.toml, so the rows are judged on their extraction.
+     - every bench of signoff/manor.toml simulates the extracted vco_core,
+       varactor and cap_array (section 3, D8)
    * - S2
      - At the fast process with 1.08 V the varactor slope returns to about
        37 fF/V while code 63 stays near 12.45 GHz, so KVCO reaches about
@@ -165,3 +166,153 @@ gave three more cases. They are listed below with what was done.
      - moderate
      - target is sampled with test at the start of the search and held.
      - tests/test_rtl.py (target changed mid-search)
+
+3. Findings on the first cut
+----------------------------
+
+The first cut was read on its netlists, benches and the waveforms of a CI
+run by a reader who had no part in it, with short probe transients for the
+device voltages. The findings and what now covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - At slow, code 63 gave no div64 edge, and at ss, 85 C, 1.08 V div64
+       stayed at vdd at codes 0 and 63.
+     - serious
+     - A second CML divide-by-2 ahead of the converter and four TSPC stages,
+       after four recorded attempts at a first TSPC stage for 6.3 GHz
+       (doc/failures.rst, notes 19 and 20). The change was reviewed on its
+       own (section 4).
+     - divide and function at every corner; row divide_slow_hot
+   * - D2
+     - The divide bench ran Gear at 2 ps, so it proved the chain about 0.8 %
+       below the product's carrier.
+     - serious
+     - The divide bench uses the frequency benches' integration.
+     - row divide_carrier (code 63's carrier at least 11.8 GHz, every
+       corner)
+   * - D3
+     - The tail current had about 4.4 % sigma, and the swing crossed 1.2 V
+       at about +5 % current.
+     - serious
+     - Mirror devices of 20 um2, a 400 uA ntail line into eight diode
+       fingers, and a tail of 70 fingers of the diode's own 2.5 by 1 um
+       (1.15 % sigma).
+     - locked row swing_mismatch (tune_top, 8 samples)
+   * - D4
+     - A code with too little gm rang down from its kick and its windows read
+       the tank's own resonance while every figure passed.
+     - moderate
+     - A code fails unless its last window's swing is at least 0.3 V and
+       within 10 % of the window before.
+     - every tune, tune_top and steps run; tests/test_tuning.py on LC rings
+       from tests/cases/tune_ring.sp
+   * - D5
+     - An off bank switch saw 1.60 V gate to source at typ and 1.71 V at
+       fast, above the 1.5 V that the kit's lv MOS model file states.
+     - serious
+     - The off gate rests on a 0.3 vdd rail, so the largest peak is an on
+       switch's at code 0.
+     - stress bench and row device_stress (every corner)
+   * - D6
+     - tune took about 22 min of analysis a corner and CI 26 min before any
+       extraction.
+     - moderate
+     - The tune rows run in two halves of the code range.
+     - the CI time and CPU table in the README
+   * - D7
+     - python/manor/frequency.py refused two points at one time, which only
+       the decision reader mended.
+     - lesser
+     - The shared helper ``increasing`` keeps the later point and still
+       refuses time that falls; every reader uses it.
+     - tests/test_frequency.py (repeated and falling time)
+   * - D8
+     - Magic cannot extract sg13_hv_svaricap.
+     - moderate
+     - layout/extract.py takes the varactor's devices from the kit's KLayout
+       LVS deck and its wiring capacitance from Magic (``extracted`` key).
+     - the varactor's analog configuration (LVS, pex, varactor_slope); every
+       bench of signoff/manor.toml
+   * - D9
+     - A switch turned on conducted only after its nodes discharged through
+       57 kohm, so the carrier settled about 43 ns after a change at typ
+       against a 50 ns wait, and slower at slow.
+     - moderate
+     - An NMOS beside each rhigh pulls a switch's nodes down as it turns on,
+       rhigh is 20 kohm, and the logic waits 100 ns before a window. At slow
+       the carrier is within 100 ppm 50 ns after 32 to 16 and 78 ns after 32
+       to 48 (doc/failures.rst, note 35).
+     - whole bench with target 950, whose first decision clears bit 5; it
+       prints each window's drift from opening to close
+       (window1_drift_ppm, window2_drift_ppm)
+
+4. Review of the divider chain change
+-------------------------------------
+
+The second CML divide-by-2 (D1) changes the architecture, so the changed plan
+was read, with the specification alone, by a reviewer who had no part in
+it. The reviewer worked cases by hand and with short probe transients of the
+bias, buffer and chain at the corners and crossings. The chain divided by 64
+in every case tried, and the power, levels between stages, latch headroom at
+ss, 85 C and the count range were found sound. The faults found are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The buffer output carries about 98 fF a side (two first-sizing
+       dividers at 35.5 fF each, the buffer's own drains, loads and wire),
+       not the 60 fF of the budget, so its pole sits at 16 to 18 GHz rather
+       than above 25 GHz. Each clock line drives two 14 um gates, so the
+       96 fF coupling cap is 1.7 times their load, not 4 times.
+     - moderate
+     - The load and the pole are restated from the netlists (README section
+       2.1) and the comment in cml_div2 is corrected. The carrier still
+       reaches the dividers with margin, so the load was not cut. The divide
+       bench prints the buffer's differential output at codes 0 and 63
+       (carrier_out_code0_v, carrier_out_code63_v).
+     - divide and divide_slow_hot: MANOR's own first divider has the next
+       divider's sizing and sits on the same loaded node, and must divide
+       at every corner and at ss, 85 C, 1.08 V
+   * - C2
+     - With no carrier the first divider runs free at 5.4 to 5.7 GHz, so
+       div64 reads like an 11 GHz carrier while the core is dead or late.
+     - moderate
+     - Every check that reads div64 also reads the carrier: the whole bench
+       counts no oscillation by the first window and a div64 that is not the
+       carrier over 64 in each window as errors, and the divide bench counts
+       carrier edges between div64 edges. The first window opens six
+       reference cycles (150 ns) after en, three times the 50 ns start-up
+       limit.
+     - tests/test_decisions.py (no oscillation with div64 running);
+       tests/test_divide.py (dead carrier with a free-running divider);
+       startup row and the planted fault pair_gates_on_own_drains
+   * - C3
+     - The plan's table gave the first TSPC stage 1.1 to 1.6 GHz, but it is
+       clocked at the converter's output, 2.2 to 3.1 GHz.
+     - lesser
+     - The frequencies are corrected in the README and in failure note 19.
+     - divide bench at every corner (the chain behind the converter)
+   * - C4
+     - The whole circuit had been run at typ and slow only, and a probe of the
+       chain found no DC operating point at ff, 85 C without a solver aid.
+     - lesser
+     - The whole bench keeps its 100 Mohm shunt on every node and is run at
+       every corner.
+     - function row at typ, slow and fast

@@ -200,7 +200,7 @@ there, the later three on the stage with a second stage as its load.
 A real converter edge is slower than the ideal pulse of attempts 3 and 4, so
 no TSPC stage fed from it can toggle at 6.3 GHz at slow. The chain now has a
 second CML divide-by-2 ahead of the converter and four TSPC stages, so that
-the first TSPC stage sees at most 1.6 GHz and the converter at most 3.2 GHz.
+the converter and the first TSPC stage see at most 3.2 GHz.
 The change was read by a reviewer who had no part in it (doc/design_review.rst,
 section 4).
 
@@ -314,3 +314,49 @@ single-finger devices give 100.5 fF a side and one 16-finger device 69.5 fF
 with pre_layout=0, and 98.3 fF with pre_layout=1. The joined devices keep
 pre_layout=1, the model's own estimate of gate fringe and overlap, and the
 core reads 100.8 fF a side, 4 % under the finger-by-finger netlist.
+
+32. Tail swing under mismatch
+-----------------------------
+
+tune_top at typ with 8 mismatch samples gave 1.214 V of swing at sample 7
+against 1.2 V (the other samples 1.089 to 1.146 V). A DC run of the bias and
+core over 20 seeds gave the tail current a sigma of 4.6 %, and seed 7 sat
+13 % high. The 2.5 um2 and 1.25 um2 mirror devices and the 2.5 um line diode
+set nearly all of it. The input mirror is now 10 um by 2 um devices, the PMOS
+mirror 1 um long, the ntail line 400 uA into an eight-finger diode, and the
+tail 70 fingers of the diode's own 2.5 um by 1 um. The sigma is 1.15 % and
+the 8 samples give 1.031 to 1.065 V.
+
+33. Off bank switch above 1.5 V
+-------------------------------
+
+The stress bench gave 1.597 V at typ, 1.704 V at fast and 1.479 V at slow,
+each the gate-source voltage of an off switch at code 63, whose gate sat at
+vss while its drain and source rode about 0.4 V above vdd. The off gate now
+rests on a rail at 0.3 vdd, which brings the largest peak to 1.211 V (typ),
+1.123 V (slow) and 1.331 V (fast), the last an on switch at code 0.
+
+34. Gate rail from a diode
+--------------------------
+
+The first off-gate rail was a diode-connected NMOS fed through 100 kohm,
+0.45 V at every corner. The gate inverter's pull-down then had vdd - 0.45 V
+of drive with its body 0.45 V below its source, and at slow it pulled bit 4's
+gate down so slowly that the carrier was still 5.9 % low 25 ns after a change
+from code 32 to 48. The rail is now a 0.3 vdd rhigh divider with a 2 pF
+cap_cmim, and the pull-downs of bits 4 and 5 are 2 and 4 um wide.
+
+35. Switch turned on stalls the oscillation at slow
+---------------------------------------------------
+
+At slow, after a change from code 32 to 16, bit 5's switch had its gate at
+vdd but its drain and source still at vdd, so it conducted only as they
+discharged through the 57 kohm rhigh. For about 20 ns it sat half on, its
+resistance took the tank's Q, and the swing fell from 0.8 V to 12 mV before it
+grew again. The carrier came within 100 ppm of its final value 175 ns after
+the change, and 108 ns after a change from 32 to 48, against the logic's
+50 ns wait. Each rhigh now has an NMOS beside it that is on with its switch,
+so a switch turned on pulls its own drain and source down, and the rhigh is
+20 kohm. At slow the carrier is within 100 ppm 50 ns after 32 to 16 and 78 ns
+after 32 to 48, and the logic waits four reference cycles (100 ns) before a
+window opens.

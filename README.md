@@ -6,12 +6,13 @@ Bluetooth microcontroller (802.11a, 802.11b/g and Bluetooth). An NMOS
 cross-coupled pair with an NMOS tail drives a 0.5 nH centre-tapped coil, a
 6-bit binary bank of 63 MIM units and an AC-coupled accumulation-mode
 varactor. The off switches of the bank have their drain and source pulled to
-vdd through rhigh resistors by a second inverter per bit, which lowers their
-junction capacitance (the technique of the reference paper listed in
-section 7). A CML buffer drives the carrier outputs and a divide-by-64 chain.
-The calibration logic counts the divide-by-64 clock against the 40 MHz
-reference and runs a binary band search each time en rises. Its main figure
-is the phase noise at 1 MHz offset.
+vdd through rhigh resistors by a driver per bit, which reverse-biases their
+junctions and lowers their capacitance (the technique of the reference paper
+listed in section 7). A CML buffer drives the carrier outputs and a
+divide-by-64 chain of two CML divide-by-2 stages, a CML-to-CMOS converter and
+four TSPC stages. The calibration logic counts the divide-by-64 clock against
+the 40 MHz reference and runs a binary band search each time en rises. Its
+main figure is the phase noise at 1 MHz offset.
 
 ## 1. Block diagram
 
@@ -20,12 +21,16 @@ is the phase noise at 1 MHz offset.
  en ─────►                                                         │
         ┌──────────────── tank ──────────────────┐            ┌────▼──────┐  carp, carn
         │ coil   cap_array + bank_switch         ├─ outp ────►│cml_buffer ├──► next divider
-        │ vco_core (pair, tail)  varactor        ├─ outn ────►│           ├─► cml_div2 ─► cml2cmos
-        └──────▲─────────────────▲───────────────┘            └───────────┘   ─► 5 x tspc_div2 ─► div64
+        │ vco_core (pair, tail)  varactor        ├─ outn ────►│           ├─► cml_div2 ─► cml_div2 ─► cml2cmos
+        └──────▲─────────────────▲───────────────┘            └───────────┘   ─► 4 x tspc_div2 ─► div64
            band[5:0]        vt ◄─ tune_mux ◄─ vtune, park                                │
         ┌──────┴─────────────────┴──────────────── manor_cal ◄── ref, en, test, target ◄─┘
         └─► done
 ```
+
+The drawn core is vco_core, varactor and cap_array, written by layout/draw.py
+(section 6). Their pictures are in doc/layout/. The other blocks are
+schematics with estimated wire loads.
 
 ## 2. Results
 
