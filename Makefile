@@ -20,7 +20,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 all: deps gmid rtl whole
 
-whole: rtl
+whole: rtl layout
 	signoff sim signoff/manor.toml whole --corner typ
 
 # ------------------------------------------------------------------------------
@@ -32,7 +32,7 @@ deps: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
 	@if ! /usr/bin/python3 -c 'import ensurepip, venv' 2>/dev/null; then \
 	    apt-get update -q && apt-get install -y -q python3-venv; fi
-	@for tool in ngspice iverilog vvp signoff; do \
+	@for tool in ngspice iverilog vvp klayout magic signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt

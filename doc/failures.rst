@@ -360,3 +360,87 @@ so a switch turned on pulls its own drain and source down, and the rhigh is
 20 kohm. At slow the carrier is within 100 ppm 50 ns after 32 to 16 and 78 ns
 after 32 to 48, and the logic waits four reference cycles (100 ns) before a
 window opens.
+
+36. Coupling between the bank's bit nodes
+-----------------------------------------
+
+With the extracted bank the coarse steps were no longer binary. At typ, codes
+31 to 63, the LSB steps ran from 43 to 80 MHz, the step into code 48 was
+134 MHz and into code 40 28 MHz, and the fine reach fell to 0.46 to 0.81
+steps. The extraction held 27.6 fF from xp4 to xp5, 15.3 fF from xp3 to xp4
+and 2.5 to 6.4 fF between most other pairs, mostly from Metal3 tracks under
+other bits' plates. An on switch holds its node at vss and an off switch
+leaves it floating, so each coupling loads an off node only while its
+neighbour bit is on, and the weight of a bit depends on the others. The
+units of each bit are now gathered into columns with a Metal5 vss line on
+each side, joined by Metal5 necks along the plate edges, and each group
+leaves by one Metal4 exit. Four placements of the small bits were tried. The
+last leaves at most 0.16 fF between two bits, and the loads to vss and to
+outp a unit within 7 % of each other across the bits. outp to vss rose from
+15.9 to 21.0 fF, and the pitch from 5.8 to 7.6 um.
+
+37. Side exit on a neck
+-----------------------
+
+The first build of the column bank failed M5.c1 at the exit of bit 1, whose
+two units sit in adjacent rows. The exit sat at the middle of the group, in
+the row gap, where only the 0.5 um necks are left of the bottom plate. Side
+exits now leave from the centre of a unit.
+
+38. Varactor riser after the coupling caps were turned
+------------------------------------------------------
+
+Each coupling cap now has its top plate on the gate and its bottom plate on
+the tank, which moves its 2.6 fF to the substrate off the gate. The gate
+reaches the TopMetal1 plate through a stack beside the cap. A 1.7 um stack on
+every level gave the gate 2.7 fF to vss, so the stack is 0.7 um up to Metal5,
+which failed TV1.d until the TopMetal1 tab was carried 0.3 um past the via.
+The gate keeps 2.2 fF to vss, 1.6 fF to vt and 1.9 fF to the opposite gate,
+mostly in the varicap's own finger metal. With the varicaps at 0.6 um the
+extracted slope is 36.45, 32.93 and 29.89 fF/V a side at slow, typ and fast,
+against 39.63, 35.99 and 32.87 on the schematic.
+
+39. Bank bits off the centre of their block
+-------------------------------------------
+
+The column bank of note 36 put bit 5's centroid at column 1.5, bit 4's at
+4.5, bit 3's at 6 and the small bits' at 7 of their block, so a linear
+gradient across a block changed the ratios between bits. The bank is now
+point-symmetric about each block's centre: bit 5 in columns 0, 1, 6 and 7,
+bit 4 in columns 2 and 5, and in columns 3 and 4 (from the bottom) 3, 2, 2,
+1, 0, 3, 3, 3 and its point image, with the dummy opposite bit 0. The small
+bits' pieces are joined by links in the inner columns. Five attempts were
+run, with these results (loads a unit on the xp side).
+
+1. A vss line across the inner column between groups of different bits
+   raised bit 0 from 0.72 to 1.41 fF to vss, because a lone unit carries two
+   shielded edges and a unit in a full column a quarter of one. The groups
+   now meet across the plain row gap, which couples two facing plates by
+   0.13 fF.
+2. Links under the plates of the inner columns spread the loads to vss by
+   45 % and coupled xp1 to xp2 by 0.49 fF.
+3. Both long links climbing the gap at one height coupled xp2 to xp3 by
+   0.53 fF. Each end now has its own height.
+4. Bit 1's link on Metal2 raised its load from 0.85 to 0.99 fF. Dropped.
+5. Bit 1 on Metal4, bit 2 on Metal3 and bit 3's climb on Metal2: loads to
+   vss 0.86, 0.85, 0.94, 0.96, 0.82 and 0.83 fF (18 % spread), to outp 0.26
+   to 0.29 fF, and at most 0.44 fF between two bits.
+
+The pins of bits 0 to 3 now lie inside the array, so bank_switch's wire-load
+estimates of those bits hold about 1.5 fF more for the run out of it.
+
+40. Link pad constant shared with the core
+------------------------------------------
+
+The first build of the point-symmetric bank also changed vco_core.gds. The
+bank's via pad size was named PAD, which layout/draw.py already used for the
+core's gate contact pads, and the later value replaced the core's. A byte
+comparison of the core's GDS showed it. The bank's constant is LINK_PAD.
+
+41. Fault patch after the map's own checks
+------------------------------------------
+
+The bank map checks its own point symmetry and links, so a planted fault
+that moved a unit before those checks stopped the build, which signoff takes
+as no catch. The fault hands its unit to bit 4 after the checks, where lvs
+finds 17 units in bit 4 and 31 in bit 5.

@@ -10,6 +10,7 @@ import math
 import re
 import subprocess
 import sys
+from collections import Counter
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -377,17 +378,39 @@ def draw_vco_core(plan, devices):
 
 
 # ------------------------------------------------------------------------------
-# cap_array: 8 x 8 bank of column groups in vss frames, with trim pads
+# cap_array: 8 x 8 common-centroid bank in vss-framed columns, with trim pads
 # ------------------------------------------------------------------------------
 
 SIDE = 8              # positions a side
 SHIELD = 0.5          # vss line width, Metal5
 SHIELD_GAP = 1.5      # bottom plate edge to vss line
 NECK = 0.5            # Metal5 joining a group's plates, along both edges
-EXIT = 1.0            # Metal4 exit of a group at the lower edge
-SIDE_EXIT = 0.4       # Metal4 exit of a small bit across the inner line
+EXIT = 1.0            # Metal4 exit of a large bit's column to its bus
+STUB = 0.4            # Metal4 stub of bit 0 out of its column
+LINK = 0.3            # links between the inner columns
+LINK_PAD = 0.5        # via pad at each end of a link
 BLOCK_GAP = 12.0      # between the inner vss lines of the outp and outn blocks
-SMALL = (2, 0, 1, "dummy")  # inner column, from the bottom up
+
+# Placement of one block, point-symmetric about its centre
+WHOLE = {5: (0, 1, 6, 7), 4: (2, 5)}    # whole columns of the large bits
+BUS = {5: "bottom", 4: "top"}           # where each large bit's columns are joined
+INNER = (3, 2, 2, 1, 0, 3, 3, 3)        # column 3 from the bottom; column 4 holds its image
+
+# Inner links: bit, layer, lower and upper unit (row, column), and the route. None
+# climbs from the lower unit's corner under its own column, crosses the row gap
+# below the upper unit and enters its corner. (x, ya, yb) leaves the lower unit's
+# side at ya from its middle, climbs the gap between the inner columns at x from
+# the gap's middle, and enters the upper unit's side at yb. Links that cross are on
+# different layers. A link beside a plate of another bit couples to it by about
+# 0.05 fF a um, which sets the offsets.
+LINKS = (
+    (1, "Metal4", (3, 3), (4, 4), None),
+    (2, "Metal3", (2, 3), (5, 4), (-0.95, 1.5, -1.4)),
+    (3, "Metal4", (0, 3), (0, 4), None),
+    (3, "Metal2", (2, 4), (5, 3), (0.95, 1.5, -0.5)),
+    (3, "Metal4", (7, 3), (7, 4), None),
+)
+LANE = 0.55           # plate edge to the middle of a link's via
 
 
 def bank_plan():
@@ -415,22 +438,39 @@ def bank_plan():
     }
 
 
-def column_map(counts):
-    """{(row, column): bit or "dummy"}: whole columns of the large bits from the outer
-    edge in, and the small bits and the dummy in the inner column."""
-    columns = []
-    for bit in sorted(counts, reverse=True):
-        if counts[bit] >= SIDE:
-            if counts[bit] % SIDE:
-                raise SystemExit(f"bit {bit} does not fill whole columns")
-            columns += [bit] * (counts[bit] // SIDE)
-    small = [bit for bit in SMALL for _ in range(1 if bit == "dummy" else counts.get(bit, 0))]
-    missing = {bit for bit in counts if counts[bit] < SIDE} - set(SMALL)
-    if len(columns) != SIDE - 1 or len(small) != SIDE or missing:
-        raise SystemExit("cap_array: the bits do not fill seven columns and the inner one")
-    placed = {(row, column): bit for column, bit in enumerate(columns) for row in range(SIDE)}
-    placed.update({(row, SIDE - 1): bit for row, bit in enumerate(small)})
+def bank_map(counts):
+    """{(row, column): bit or "dummy"} of one block."""
+    placed = {}
+    for bit, columns in WHOLE.items():
+        placed.update({(row, column): bit for column in columns for row in range(SIDE)})
+    for row, bit in enumerate(INNER):
+        placed[(row, 3)] = bit
+        placed[(SIDE - 1 - row, 4)] = "dummy" if bit == 0 else bit
+    found = Counter(placed.values())
+    if found != Counter({**counts, "dummy": 1}):
+        raise SystemExit(f"cap_array: the map holds {dict(found)}, the schematic {counts} and a dummy")
+    faults = symmetry_faults(placed) + link_faults(placed)
+    if faults:
+        raise SystemExit("cap_array: " + "; ".join(faults))
     return placed
+
+
+def symmetry_faults(placed):
+    """Units whose point image about the block's centre is not of the same bit.
+
+    Bit 0 and the dummy instead fill one image pair of the four central places.
+    """
+    last = SIDE - 1
+    faults = []
+    for (row, column), bit in sorted(placed.items(), key=lambda item: item[0]):
+        image = placed.get((last - row, last - column))
+        if bit in (0, "dummy"):
+            central = abs(2 * row - last) == 1 and abs(2 * column - last) == 1
+            if not central or {bit, image} != {0, "dummy"}:
+                faults.append(f"{bit} at ({row}, {column}) is not in a central pair with {'dummy' if bit == 0 else 0}")
+        elif image != bit:
+            faults.append(f"bit {bit} at ({row}, {column}) has {image} at its image")
+    return faults
 
 
 def groups(placed):
@@ -445,19 +485,67 @@ def groups(placed):
     return found
 
 
+def exit_of(group):
+    """How a group leaves the array: "bottom", "top", "link", "stub" or "tie"."""
+    bit, column, first, last = group
+    if bit == "dummy":
+        return "tie"
+    if bit in BUS:
+        side = BUS[bit]
+        if (side == "bottom" and first == 0) or (side == "top" and last == SIDE - 1):
+            return side
+    if bit == 0 and first == last:
+        return "stub"
+    linked = {unit for link in LINKS if link[0] == bit for unit in link[2:4]}
+    if any((row, column) in linked for row in range(first, last + 1)):
+        return "link"
+    return None
+
+
+def link_faults(placed):
+    """Groups with no way out, links that miss their bit, and bits left in pieces."""
+    faults = []
+    for bit, layer, *ends, _ in LINKS:
+        for row, column in ends:
+            if placed.get((row, column)) != bit:
+                faults.append(f"the bit {bit} link ends on ({row}, {column}), which holds {placed.get((row, column))}")
+        if abs(ends[0][1] - ends[1][1]) != 1:
+            faults.append(f"the bit {bit} link from {ends[0]} does not cross to the next column")
+    found = groups(placed)
+    for group in found:
+        if exit_of(group) is None:
+            faults.append(f"bit {group[0]} in column {group[1]}, rows {group[2]} to {group[3]}, has no exit")
+
+    # Each linked bit must be one piece
+    for bit in {link[0] for link in LINKS}:
+        pieces = [group for group in found if group[0] == bit]
+        owner = {(row, group[1]): n for n, group in enumerate(pieces) for row in range(group[2], group[3] + 1)}
+        joined = {n: {n} for n in range(len(pieces))}
+        for link in LINKS:
+            if link[0] == bit and all(end in owner for end in link[2:4]):
+                merged = joined[owner[link[2]]] | joined[owner[link[3]]]
+                for n in merged:
+                    joined[n] = merged
+        if pieces and len(joined[0]) != len(pieces):
+            faults.append(f"bit {bit} stays in {len({frozenset(s) for s in joined.values()})} pieces")
+    return faults
+
+
 def draw_cap_array(plan, devices):
     cell = gdstk.Cell("cap_array")
     unit_cell, trim_cell = devices["cap_array_unit"], devices["cap_array_trim"]
     w, trim = plan["unit"], plan["trim"]
     plate, trim_plate = extent(unit_cell, "TopMetal1"), extent(trim_cell, "TopMetal1")
     bottom = extent(unit_cell, "Metal5")
-    placed = column_map(plan["counts"])
+    placed = bank_map(plan["counts"])
 
     # Every column has a vss line on either side at the same distance, so that each
-    # unit carries the same load and no two bits face each other. Units of one bit
-    # in a column are joined by Metal5 necks along the plate edges. The necks stay
-    # clear of the TopMetal2 strap, because bottom plate under the strap couples to
-    # outp, and a lone unit would then couple less than a unit in a run.
+    # unit carries the same load. Units of one bit in a column are joined by Metal5
+    # necks along the plate edges. The necks stay clear of the TopMetal2 strap,
+    # because bottom plate under the strap couples to outp, and a lone unit would
+    # then couple less than a unit in a run. Groups of different bits in an inner
+    # column meet across a plain row gap: a vss line there would put about 0.35 fF
+    # on each facing plate, twice over on a lone unit.
     row_pitch = snap(max(w + 2.9, 5.8))
     pitch = snap(bottom[2] - bottom[0] + 2 * SHIELD_GAP + SHIELD)
     x_of = [column * pitch for column in range(SIDE)]
@@ -465,17 +553,21 @@ def draw_cap_array(plan, devices):
     lines = [x + bottom[0] - SHIELD_GAP - SHIELD for x in x_of + [SIDE * pitch]]
     low = bottom[1] - SHIELD_GAP
     high = y_of[-1] + bottom[3] + SHIELD_GAP
-    bus_y = low - SHIELD - 1.0 - 0.6
-    trim_y = high + SHIELD + 1.2
+    bus_y = {"bottom": low - SHIELD - 1.0 - 0.6, "top": high + SHIELD + 1.0}
+    trim_y = bus_y["top"] + 0.6 + 1.2
 
     # The outp block is drawn in its own x, and the outn block is its mirror image
-    # across the middle. The large bits sit from the outer edge in, so that a bit's
-    # outp and outn columns lie mirrored about the middle, and a gradient across the
-    # bank cancels between the two sides to first order.
+    # across the middle, so a gradient across the bank also cancels between sides.
     middle = lines[-1] + SHIELD + BLOCK_GAP / 2
     ring_x0, ring_x1 = lines[0] - 3.0, 2 * middle - lines[0] + 3.0
-    ring_y0 = bus_y - 2.0
+    ring_y0 = bus_y["bottom"] - 2.0
     ring_y1 = trim_y + trim + 0.6 + 2.0
+
+    def lane(column, toward):
+        """x of a link's via in a plate of column, on the side facing toward."""
+        if toward > column:
+            return x_of[column] + bottom[2] - LANE
+        return x_of[column] + bottom[0] + LANE
 
     for side in ("p", "n"):
         def fx(x, side=side):
@@ -492,6 +584,11 @@ def draw_cap_array(plan, devices):
             left, right = sorted((fx(x0), fx(x1)))
             stack(cell, left, y0, right, y1, low, high)
 
+        def path(layer, points, width):
+            for (xa, ya), (xb, yb) in zip(points, points[1:]):
+                box(layer, min(xa, xb) - width / 2, min(ya, yb) - width / 2,
+                    max(xa, xb) + width / 2, max(ya, yb) + width / 2)
+
         # Units, top plates onto the column's TopMetal2 strap
         for (row, column), bit in placed.items():
             x, y = x_of[column], y_of[row]
@@ -507,31 +604,70 @@ def draw_cap_array(plan, devices):
         for x in x_of:
             box("TopMetal2", x + w / 2 - 1.0, y_of[0] + w / 2 - 1.0, x + w / 2 + 1.0, trim_y + trim_plate[1] + 0.1)
 
-        # Column groups: exit down to the bus from row 0, else across the inner line
+        # Column groups: necks, then the large bits' exits to their buses
         reach = {}
-        for bit, column, first, last in groups(placed):
+        for group in groups(placed):
+            bit, column, first, last = group
             x = x_of[column]
             cx = x + w / 2
             for edge in (x + bottom[0], x + bottom[2] - NECK):
                 box("Metal5", edge, y_of[first] + bottom[1], edge + NECK, y_of[last] + bottom[3])
-            if bit == "dummy":
+            way = exit_of(group)
+            if way == "tie":
                 box("Metal5", x + bottom[2], y_of[first] + bottom[1], lines[column + 1] + SHIELD, y_of[last] + bottom[3])
-                continue
-            if first == 0:
-                box("Metal4", cx - EXIT / 2, bus_y, cx + EXIT / 2, y_of[0] + w / 2)
+            elif way == "bottom":
+                box("Metal4", cx - EXIT / 2, bus_y["bottom"], cx + EXIT / 2, y_of[0] + w / 2)
                 holes("Via4", cx - EXIT / 2 + 0.06, y_of[0], cx + EXIT / 2 - 0.06, y_of[0] + w / 2 - 0.06)
-                reach.setdefault(bit, []).append(cx)
-            else:
-                cy = y_of[(first + last) // 2] + w / 2
-                end = lines[column + 1] + SHIELD + 0.3
-                box("Metal4", x + w - 0.5, cy - SIDE_EXIT / 2, end, cy + SIDE_EXIT / 2)
-                holes("Via4", x + w - 0.5, cy - SIDE_EXIT / 2, x + w + 0.5, cy + SIDE_EXIT / 2)
-                label(cell, f"x{side}{bit}", "Metal4", fx(end - 0.15), cy)
+                reach.setdefault((bit, "bottom"), []).append(cx)
+            elif way == "top":
+                box("Metal4", cx - EXIT / 2, y_of[-1] + w / 2, cx + EXIT / 2, bus_y["top"] + 0.6)
+                holes("Via4", cx - EXIT / 2 + 0.06, y_of[-1] + w / 2 + 0.06, cx + EXIT / 2 - 0.06, y_of[-1] + w)
+                reach.setdefault((bit, "top"), []).append(cx)
+            elif way == "stub":
+                # Bit 0 leaves across the outer line of its column, where its pin is. The
+                # via sits under the plate's middle: the longer stub brings its load per
+                # unit up to that of bits 1 to 3, whose links add 0.2 to 0.4 fF a unit.
+                outward = column - 1 if column < SIDE // 2 else column + 1
+                cy = y_of[first] + w / 2
+                start = x + w / 2
+                end = lines[column] - 0.3 if outward < column else lines[column + 1] + SHIELD + 0.3
+                box("Metal4", min(start, end) - 0.3, cy - STUB / 2, max(start, end) + 0.3, cy + STUB / 2)
+                holes("Via4", start - 0.2, cy - STUB / 2, start + 0.2, cy + STUB / 2)
+                label(cell, f"x{side}{bit}", "Metal4", fx(end), cy)
 
         # Buses, each under its own columns only
-        for bit, xs in sorted(reach.items()):
-            box("Metal4", min(xs) - EXIT / 2, bus_y, max(xs) + EXIT / 2, bus_y + 0.6)
-            label(cell, f"x{side}{bit}", "Metal4", fx((min(xs) + max(xs)) / 2), bus_y + 0.3)
+        for (bit, where), xs in sorted(reach.items()):
+            y = bus_y[where]
+            box("Metal4", min(xs) - EXIT / 2, y, max(xs) + EXIT / 2, y + 0.6)
+            label(cell, f"x{side}{bit}", "Metal4", fx((min(xs) + max(xs)) / 2), y + 0.3)
+
+        # Inner links, each bit's pin on its first
+        gap = (x_of[3] + bottom[2] + x_of[4] + bottom[0]) / 2
+        pinned = set()
+        for bit, layer, start, end, run in LINKS:
+            (row_a, column_a), (row_b, column_b) = sorted((start, end))
+            xa, xb = lane(column_a, column_b), lane(column_b, column_a)
+            if run is None and row_a != row_b:
+                ya = y_of[row_a] + bottom[3] - LANE
+                yb = y_of[row_b] + bottom[1] + LANE
+                turn = (y_of[row_b - 1] + bottom[3] + y_of[row_b] + bottom[1]) / 2
+                points = [(xa, ya), (xa, turn), (xb, turn), (xb, yb)]
+                pin = ((xa + xb) / 2, turn)
+            elif run is None:
+                ya = yb = y_of[row_a] + w / 2
+                points = [(xa, ya), (xb, yb)]
+                pin = ((xa + xb) / 2, ya)
+            else:
+                climb = gap + run[0]
+                ya, yb = y_of[row_a] + w / 2 + run[1], y_of[row_b] + w / 2 + run[2]
+                points = [(xa, ya), (climb, ya), (climb, yb), (xb, yb)]
+                pin = (climb, (ya + yb) / 2)
+            path(layer, points, LINK)
+            for x, y in ((xa, ya), (xb, yb)):
+                pile(x - LINK_PAD / 2, y - LINK_PAD / 2, x + LINK_PAD / 2, y + LINK_PAD / 2, layer, "Metal5")
+            if bit not in pinned:
+                pinned.add(bit)
+                label(cell, f"x{side}{bit}", layer, fx(pin[0]), pin[1])
 
         # vss frame: a line beside every column, closed above and below, out to the ring
         for x in lines:
@@ -546,9 +682,9 @@ def draw_cap_array(plan, devices):
         box("Metal5", ring_x0 - 0.6, trim_y, 0, trim_y + 1.2)
         pile(ring_x0 - 0.6, trim_y, ring_x0, trim_y + 1.2, "Metal1", "Metal5")
         holes("TopVia2", trim_plate[0] + 0.5, trim_y + trim_plate[1] + 0.5, trim_plate[2] - 0.5, trim_y + trim_plate[3] - 0.5)
-        bus_y0, bus_y1 = trim_y + trim_plate[1], trim_y + trim_plate[3]
-        box("TopMetal2", trim_plate[0], bus_y0, x_of[-1] + w / 2 + 1.0, bus_y1)
-        label(cell, "outp" if side == "p" else "outn", "TopMetal2", fx(x_of[SIDE // 2]), (bus_y0 + bus_y1) / 2)
+        strap_y0, strap_y1 = trim_y + trim_plate[1], trim_y + trim_plate[3]
+        box("TopMetal2", trim_plate[0], strap_y0, x_of[-1] + w / 2 + 1.0, strap_y1)
+        label(cell, "outp" if side == "p" else "outn", "TopMetal2", fx(x_of[SIDE // 2]), (strap_y0 + strap_y1) / 2)
 
     tie_ring(cell, ring_x0, ring_y0, ring_x1, ring_y1)
     label(cell, "vss", "Metal1", ring_x0 - 0.3, (ring_y0 + ring_y1) / 2)

@@ -24,12 +24,14 @@
 * A switch turned on would otherwise conduct only once its drain and source
 * have discharged through rhigh, and at slow its half-on resistance stalled
 * the oscillation for some 30 ns.
-* Switch-node load: 3 fF a unit of wiring and contacts. Two parts of every
-* node do not scale with its bit: the rhigh end and the switch's own fixed
-* part (about 1.15 fF, because a multi-finger device carries less edge
-* capacitance per finger than a single finger). Both are taken out of the
-* wire-load estimate, 2 fF a node. Without that the 31 to 32 carry is 42 %
-* above the LSB step.
+* Switch-node load: every node carries about 2 fF that does not scale with
+* its bit (the rhigh end and the switch's own fixed part, because a
+* multi-finger device carries less edge capacitance per finger than a single
+* finger), and bits 0 to 3 carry another 1.5 fF for the run out of the
+* array. With the bank's extraction alone the steps into codes 16, 32 and 48
+* came out 24 to 38 % above the LSB step at slow. cap_cmim balance loads of 2,
+* 6, 14, 37 and 74 fF on bits 1 to 5, sized from those steps, make each
+* node's load scale with its bit again.
 
 * Gate low rail, 0.3 vdd
 * The 2 pF cap is sized so that bit 5's gate charge (about 0.25 pC) moves
@@ -50,8 +52,8 @@ XRP0  xp0    bias0  vss   rhigh  w=0.5u  l=7.35u
 XRN0  xn0    bias0  vss   rhigh  w=0.5u  l=7.35u
 XHP0  xp0    gate0  bias0  vss   sg13_lv_nmos  w=0.15u l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
 XHN0  xn0    gate0  bias0  vss   sg13_lv_nmos  w=0.15u l=0.13u  ad=0.051p  as=0.051p  pd=0.98u  ps=0.98u
-CWP0  xp0    vss      0.5f     $ wire-load estimate, switch side
-CWN0  xn0    vss      0.5f     $ wire-load estimate, switch side
+CWP0  xp0    vss      2f       $ wire-load estimate, switch side and the run out of the array
+CWN0  xn0    vss      2f       $ wire-load estimate, switch side and the run out of the array
 
 * Bit 1
 XG1N  gate1  band1  glow   vss   sg13_lv_nmos  w=1u    l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -65,8 +67,10 @@ XRP1  xp1    bias1  vss   rhigh  w=0.5u  l=7.35u
 XRN1  xn1    bias1  vss   rhigh  w=0.5u  l=7.35u
 XHP1  xp1    gate1  bias1  vss   sg13_lv_nmos  w=0.3u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
 XHN1  xn1    gate1  bias1  vss   sg13_lv_nmos  w=0.3u  l=0.13u  ad=0.102p  as=0.102p  pd=1.28u  ps=1.28u
-CWP1  xp1    vss      1f       $ wire-load estimate, switch side
-CWN1  xn1    vss      1f       $ wire-load estimate, switch side
+CWP1  xp1    vss      2.5f     $ wire-load estimate, switch side and the run out of the array
+CWN1  xn1    vss      2.5f     $ wire-load estimate, switch side and the run out of the array
+XEP1  xp1   vss    cap_cmim  w=1.16u  l=1.16u    $ 2 fF balance load
+XEN1  xn1   vss    cap_cmim  w=1.16u  l=1.16u
 
 * Bit 2
 XG2N  gate2  band2  glow   vss   sg13_lv_nmos  w=1u    l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -80,8 +84,10 @@ XRP2  xp2    bias2  vss   rhigh  w=0.5u  l=7.35u
 XRN2  xn2    bias2  vss   rhigh  w=0.5u  l=7.35u
 XHP2  xp2    gate2  bias2  vss   sg13_lv_nmos  w=0.6u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
 XHN2  xn2    gate2  bias2  vss   sg13_lv_nmos  w=0.6u  l=0.13u  ad=0.204p  as=0.204p  pd=1.88u  ps=1.88u
-CWP2  xp2    vss      2f       $ wire-load estimate, switch side
-CWN2  xn2    vss      2f       $ wire-load estimate, switch side
+CWP2  xp2    vss      3.5f     $ wire-load estimate, switch side and the run out of the array
+CWN2  xn2    vss      3.5f     $ wire-load estimate, switch side and the run out of the array
+XEP2  xp2   vss    cap_cmim  w=2u  l=2u    $ 6 fF balance load
+XEN2  xn2   vss    cap_cmim  w=2u  l=2u
 
 * Bit 3
 XG3N  gate3  band3  glow   vss   sg13_lv_nmos  w=1u    l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -95,8 +101,10 @@ XRP3  xp3    bias3  vss   rhigh  w=0.5u  l=7.35u
 XRN3  xn3    bias3  vss   rhigh  w=0.5u  l=7.35u
 XHP3  xp3    gate3  bias3  vss   sg13_lv_nmos  w=1.2u  l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
 XHN3  xn3    gate3  bias3  vss   sg13_lv_nmos  w=1.2u  l=0.13u  ad=0.408p  as=0.408p  pd=3.08u  ps=3.08u
-CWP3  xp3    vss      4f       $ wire-load estimate, switch side
-CWN3  xn3    vss      4f       $ wire-load estimate, switch side
+CWP3  xp3    vss      5.5f     $ wire-load estimate, switch side and the run out of the array
+CWN3  xn3    vss      5.5f     $ wire-load estimate, switch side and the run out of the array
+XEP3  xp3   vss    cap_cmim  w=3.05u  l=3.05u    $ 14 fF balance load
+XEN3  xn3   vss    cap_cmim  w=3.05u  l=3.05u
 
 * Bit 4
 XG4N  gate4  band4  glow   vss   sg13_lv_nmos  w=2u    l=0.13u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
@@ -112,6 +120,8 @@ XHP4  xp4    gate4  bias4  vss   sg13_lv_nmos  w=2.4u  l=0.13u  ad=0.816p  as=0.
 XHN4  xn4    gate4  bias4  vss   sg13_lv_nmos  w=2.4u  l=0.13u  ad=0.816p  as=0.816p  pd=5.48u  ps=5.48u
 CWP4  xp4    vss      8f       $ wire-load estimate, switch side
 CWN4  xn4    vss      8f       $ wire-load estimate, switch side
+XEP4  xp4   vss    cap_cmim  w=4.97u  l=4.97u    $ 37 fF balance load
+XEN4  xn4   vss    cap_cmim  w=4.97u  l=4.97u
 
 * Bit 5
 XG5N  gate5  band5  glow   vss   sg13_lv_nmos  w=4u    l=0.13u  ad=1.36p  as=1.36p  pd=8.68u  ps=8.68u
@@ -127,4 +137,6 @@ XHP5  xp5    gate5  bias5  vss   sg13_lv_nmos  w=4.8u  l=0.13u  ad=1.632p  as=1.
 XHN5  xn5    gate5  bias5  vss   sg13_lv_nmos  w=4.8u  l=0.13u  ad=1.632p  as=1.632p  pd=10.28u  ps=10.28u
 CWP5  xp5    vss      16f      $ wire-load estimate, switch side
 CWN5  xn5    vss      16f      $ wire-load estimate, switch side
+XEP5  xp5   vss    cap_cmim  w=7.03u  l=7.03u    $ 74 fF balance load
+XEN5  xn5   vss    cap_cmim  w=7.03u  l=7.03u
 .ends bank_switch

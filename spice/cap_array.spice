@@ -149,8 +149,8 @@ XCn5_31  outn  xn5  cap_cmim  w=2.9u  l=2.9u
 XCpD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 XCnD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 
-* Trim pad, 122 fF a side, set from the extracted core
+* Trim pad, 25 fF a side, set from the extracted core
 * It centres the band between code 0 at fast and code 63 at slow.
-XTP      outp  vss  cap_cmim  w=7.1u  l=7.1u
-XTN      outn  vss  cap_cmim  w=7.1u  l=7.1u
+XTP      outp  vss  cap_cmim  w=4.05u  l=4.05u
+XTN      outn  vss  cap_cmim  w=4.05u  l=4.05u
 .ends cap_array

@@ -16,11 +16,18 @@ runs=(
     "passives     slow_bcs,fast_wcs"
 )
 
+# The three crossings share the machine's cores
 for run in "${runs[@]}"; do
     read -r name corners conditions <<<"$run"
-    echo "crossing $name: $corners ${conditions:-}"
     # A missed row ends signoff sim with status 1, and is recorded, not hidden
     signoff sim crossings/manor.toml "${benches[@]}" --corner "$corners" ${conditions:-} \
-        --samples 0 --out "$out/$name" | tee "$out/$name.txt" || true
+        --samples 0 -j 3 --out "$out/$name" > "$out/$name.txt" 2>&1 &
+done
+wait
+
+for run in "${runs[@]}"; do
+    read -r name _ <<<"$run"
+    echo "crossing $name"
+    grep -E '^(row|[a-z_]+ [a-z_]+[ :])' "$out/$name.txt" || true
     cp "$out/$name/spec/table.md" "$out/$name.table.md"
 done
