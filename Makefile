@@ -88,9 +88,9 @@ test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
 check: test gmid layout rules
-	@for config in $(CONFIGS); do \
+	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; done
+	    signoff run $$config || status=1; done; exit $$status
 
 # Shortest block benches at the corner crossings, outside CI
 crossings: deps rtl layout

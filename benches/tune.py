@@ -5,9 +5,11 @@
 import os
 from pathlib import Path
 
-from manor.tuning import figures, read_runs, supply_from_levels, tune_table
+from manor.carry import carry_excess_pct
+from manor.tuning import figures, frequency_at, read_runs, supply_from_levels, tune_table
 
 HALVES = {0: range(0, 33), 1: range(31, 64)}
+CARRIES = {0: (8, 16, 24, 32), 1: (32, 40, 48, 56)}
 
 
 def main():
@@ -19,8 +21,11 @@ def main():
         for code, level, frequency, swing in rows:
             handle.write(f"{code},{level:.4f},{frequency:.6e},{swing:.4f}\n")
 
-    for name, value in figures(tune_table(rows), supply_from_levels(rows)).items():
+    table, vdd = tune_table(rows), supply_from_levels(rows)
+    for name, value in figures(table, vdd).items():
         print(f"{name} = {value:.4f}")
+    middle = {code: frequency_at(table, code, vdd / 2) for code in table}
+    print(f"carry_excess_pct = {carry_excess_pct(middle, CARRIES[half]):.3f}")
 
 
 if __name__ == "__main__":

@@ -20,7 +20,20 @@ def ladder(excess):
 
 
 def test_codes_around_the_carries():
-    assert carry_codes() == [14, 15, 16, 17, 30, 31, 32, 33, 46, 47, 48, 49]
+    assert carry_codes() == [15, 16, 31, 32, 47, 48]
+
+
+def test_one_neighbouring_step_is_enough():
+    # Codes 30 to 32 only, as the lower tune half holds them: the step into
+    # 32 is compared with the step into 31 alone
+    frequency = {code: value for code, value in ladder({31: 0.1, 32: 0.05}).items() if 30 <= code <= 32}
+    assert carry_excess_pct(frequency, carries=(32,)) == pytest.approx(100 * (1.05 / 1.1 - 1), abs=1e-6)
+
+
+def test_no_neighbouring_step_fails():
+    frequency = {code: value for code, value in ladder({}).items() if code in (31, 32)}
+    with pytest.raises(ValueError):
+        carry_excess_pct(frequency, carries=(32,))
 
 
 def test_known_excess():
