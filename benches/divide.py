@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from manor.frequency import amplitude, increasing, rising_crossings, zero_crossing_frequency
+from manor.frequency import amplitude, increasing, rising_crossings, trapezoidal_frequency
 from manor.waveform import read_wrdata
 
 CODES = (0, 63)
@@ -50,13 +50,15 @@ def check_code(code, folder):
     figures = {}
     try:
         t, carrier, div64, supply, output = read_code(path)
-        figures[f"f_carrier_code{code}_ghz"] = zero_crossing_frequency(t, carrier) / 1e9
+        figures[f"f_carrier_code{code}_ghz"] = trapezoidal_frequency(t, carrier) / 1e9
         figures[f"carrier_out_code{code}_v"] = amplitude(t, output)
         count, periods, f_div64 = divide_count(t, carrier, div64, supply)
     except ValueError as error:
         print(f"code {code}: {error}", file=sys.stderr)
         return figures, False
 
+    # f_div64 is the run's own, so it is 1/64 of the carrier as the run reads
+    # it, before the trapezoidal mapping (0.19 % at 12 GHz).
     figures[f"ratio_code{code}"] = count / periods
     figures[f"f_div64_code{code}_mhz"] = f_div64 / 1e6
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from manor.frequency import amplitude, zero_crossing_frequency
+from manor.frequency import amplitude, trapezoidal_frequency
 from manor.leeson import BOLTZMANN, fm_noise_dbc, leeson_dbc
 from manor.tank import fit_q
 from manor.tuning import measure_windows
@@ -28,7 +28,7 @@ def oscillation(path):
     for start, stop in measure_windows(t, gate):
         inside = (t >= start) & (t <= stop)
         levels.append(np.median(vts[inside]))
-        frequencies.append(zero_crossing_frequency(t, vdiff, start, stop))
+        frequencies.append(trapezoidal_frequency(t, vdiff, start, stop))
         amplitudes.append(amplitude(t, vdiff, start, stop))
     if len(levels) != 2:
         raise ValueError(f"{path}: {len(levels)} measure windows, expected 2")

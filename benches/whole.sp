@@ -96,13 +96,16 @@ cband5    band5  0  10f
 * Tank noise
 * ------------------------------------------------------------------------------
 
-* Seeded gaussian current of 25 ps samples. The startup bench sizes 10 ps
-* samples from the tank's .noise (1.73 uA at slow, code 0), which is 1.09 uA
-* at 25 ps. It is raised to 1.25 uA to make up the sample-and-hold roll-off
-* at 10 to 12 GHz (sinc^2 near 0.77), and fixed here because d_cosim runs one
-* analysis a run, so no .noise can come first. Shorter samples are
-* breakpoints that cost run time (see doc/failures.rst).
-inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 25p 0 1.25u)
+* Seeded gaussian current for the first 40 ns, over twice the slowest
+* start-up seen (16.7 ns, ss at 85 C). The startup bench sizes 10 ps samples
+* from the tank's .noise (1.73 uA at slow, code 0), which is 1.09 uA at 25 ps.
+* The control block below draws one sample every 25 ps into this source's
+* PWL, and linear steps between samples keep sinc^2 of it near 11 GHz
+* (0.77), so the samples are 1.09 / 0.77 = 1.41 uA. d_cosim runs one analysis
+* a run, so no .noise can come first. A sample source that ran to the end
+* of the run (trrandom) cut the step at each of its 25 ps breakpoints: the
+* typ run took 222 000 time points with it and 159 000 with this burst.
+inoise xdut.xanalog.outp xdut.xanalog.outn pwl(0 0 1n 0)
 
 * ------------------------------------------------------------------------------
 * Run
@@ -122,6 +125,20 @@ inoise xdut.xanalog.outp xdut.xanalog.outn dc 0 trrandom(2 25p 0 1.25u)
 altermod xdut.xanalog.xvar.xv1:dsubw vj=0.4
 altermod xdut.xanalog.xvar.xv2:dsubw vj=0.4
 altermod xdut.xanalog.xvar.xv3:dsubw vj=0.4
+
+* Tank noise samples, 1600 of 25 ps, then none
+let samples = 1600
+let draws = sgauss(vector(samples)) * 1.41u
+let points = vector(2 * samples + 2)
+let k = 0
+while k < samples
+  let points[2 * k] = k * 25p
+  let points[2 * k + 1] = draws[k]
+  let k = k + 1
+end
+let points[2 * samples] = samples * 25p
+let points[2 * samples + 1] = 0
+alter inoise pwl = points
 
 * Enable to the second decision, which lands at 602 ns
 save v(xdut.xanalog.outp) v(xdut.xanalog.outn) v(xdut.gate) v(div64) v(done)

@@ -109,15 +109,18 @@ in the project covers the finding today.
      - serious
      - Three varactor sections on taps of one vdd divider, switch-node loads
        that scale with the bit, design reach 1.15 at slow.
-     - tune bench (fine_reach, kvco_max); steps bench with mismatch
-       (fine_reach_mismatch, carry excess)
+     - tune bench (fine_reach, kvco_max, and carry_excess_pct at every
+       corner); steps bench with mismatch across the carries
+       (fine_reach_mismatch)
    * - B3
      - Gear at 2 ps reads 12 GHz 0.8 % low, and tune runs started like the
        start-up bench cost about 63 minutes a corner.
      - serious
-     - One run per code from a full-amplitude .ic, trapezoidal at 1.4 ps,
-       and a known-answer test on an ideal LC.
-     - tests/test_integration_step.py; CI time in the README
+     - One run per code from a full-amplitude .ic, trapezoidal at 2 ps
+       with the rule's frequency warping mapped out of each reading, and a
+       known-answer test on an ideal LC.
+     - tests/test_integration_step.py, tests/test_frequency.py
+       (trapezoidal mapping); CI time in the README
    * - B4
      - 150 to 200 ohm buffer loads cannot drive two divider inputs with a
        pole above the carrier.
@@ -226,7 +229,10 @@ device voltages. The findings and what now covers each are listed below.
      - tune took about 22 min of analysis a corner and CI 26 min before any
        extraction.
      - moderate
-     - The tune rows run in two halves of the code range.
+     - The tune rows run in two halves of the code range; the frequency
+       benches run at 2 ps and reltol 1e-3 with the trapezoidal warping
+       mapped out, and the whole-circuit bench stops its tank noise after
+       the start-up (doc/failures.rst, notes 44 and 45).
      - the CI time and CPU table in the README
    * - D7
      - python/manor/frequency.py refused two points at one time, which only
@@ -302,7 +308,7 @@ below.
        limit.
      - tests/test_decisions.py (no oscillation with div64 running);
        tests/test_divide.py (dead carrier with a free-running divider);
-       startup row and the planted fault pair_gates_on_own_drains
+       startup row and the planted fault tail_clamp_on_enable
    * - C3
      - The plan's table gave the first TSPC stage 1.1 to 1.6 GHz, but it is
        clocked at the converter's output, 2.2 to 3.1 GHz.

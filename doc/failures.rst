@@ -444,3 +444,66 @@ The bank map checks its own point symmetry and links, so a planted fault
 that moved a unit before those checks stopped the build, which signoff takes
 as no catch. The fault hands its unit to bit 4 after the checks, where lvs
 finds 17 units in bit 4 and 31 in bit 5.
+
+42. Carry steps of the extracted bank
+-------------------------------------
+
+With the bank's wiring extracted, bank_switch's wire-load estimates were cut
+to its own side (0.5 fF a unit), which left every switch node with about 2 fF
+that does not scale with its bit. At slow the steps into codes 4, 8, 16 and
+32 came out 18 to 38 % above their neighbours and the fine reach fell to
+0.83 steps. cap_cmim balance loads of 2, 6, 14, 30 and 62 fF on bits 1 to 5
+brought the reach to 1.12. The point-symmetric bank then put the pins of
+bits 0 to 3 inside the array, and their estimates gained 1.5 fF for the run
+out of it, which put the steps into 16 and 48 35 % high and the reach at
+0.89. Bits 4 and 5 now carry 37 and 74 fF, the trim pad went from 122 to
+25 fF a side to keep the band centred, and the reach at slow is 1.108 with
+the carry steps 9 to 10 % high.
+
+43. Circuit fault in a drawn cell
+---------------------------------
+
+The planted fault that tied each pair device's gate to its own drain
+patched spice/vco_core.spice. Once the core was drawn, the benches simulate
+its extraction, signoff refused the run because the extraction no longer
+matched the patched schematic, and a run with no value is no catch. The
+fault now sits in the bias block, which stays a schematic: the tail line's
+clamp is driven from en instead of its complement, which holds ntail at vss
+while the VCO is enabled, and the startup row reads 56.9 ns against 50 ns.
+
+44. CI time with the drawn core
+-------------------------------
+
+The first CI run with the extracted core took 2157 s. signoff starts the runs
+in the order of the locked rows, so the three whole-circuit runs (about
+15 min each) began only after the six tune halves (14 min), the tune_top and
+steps samples, noise, startup and power, 18.8 min into the run. Whole-circuit
+runs with Gear (1419 s at typ) or a 5 ps step limit (830 s) were no faster
+than the present 4 ps trapezoidal run (806 s). The steps bench now runs the
+code either side of each major carry (6 codes in place of 12), which halves
+its 8 samples, and the tune bench prints the carry excess at every corner
+in its place.
+
+45. CI time, second and third attempts
+--------------------------------------
+
+The landed CI run of the 6-code steps bench took 2251 s, still over the
+30 min that CI must keep. Two costs were cut without easing a figure, each
+measured on one run folder at typ.
+
+Frequency benches: a tune half took 830 s at 1.4 ps and reltol 1e-4. A step
+of 2.8 ps saved only 30 %, because each step then needs more Newton
+iterations, and it read 0.37 % low. At 2 ps and reltol 1e-3 a tune half
+takes 524 s. The trapezoidal rule's warping, f_read = atan(pi f h) / (pi h),
+is now mapped back in manor.frequency.trapezoidal_frequency, with the step
+taken from the run's own time points. At code 63 the mapped readings at 1.0,
+1.4 and 2 ps agree within 0.003 % with a 0.35 ps run, so the figures moved
+up by the old bias: band_low and band_high at typ by 0.05 and 0.09 %.
+
+Whole circuit: the trrandom noise source ran to the end of the run, and each
+of its 25 ps breakpoints cut the step, so the typ run took 222 000 time
+points where the 4 ps limit alone gives about 150 000. Steps of 5 and 6 ps
+gained nothing once the noise stopped, because the divider edges then set
+the step. The noise is now a seeded PWL burst over the first 40 ns, over
+twice the slowest start-up, and the typ run takes 159 000 points and 606 s
+(985 s in the first CI run). The start-up from noise stays judged by the startup bench.

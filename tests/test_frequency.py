@@ -5,7 +5,8 @@
 import numpy as np
 import pytest
 
-from manor.frequency import amplitude, increasing, zero_crossing_frequency
+from manor.frequency import (amplitude, increasing, rising_crossings, trapezoidal_frequency,
+                             zero_crossing_frequency)
 
 
 def sine(f, t_stop=2e-9, step=1e-13, offset=0.0, delay=7.3e-12):
@@ -135,3 +136,50 @@ def test_amplitude_bad_input():
         amplitude(t, v[:-1])
     with pytest.raises(ValueError):
         amplitude(t, v, t_start=5e-9)
+
+
+# Trapezoidal warping removed
+def warped(f, step):
+    """The frequency at which a trapezoidal run at step reads a resonance at f."""
+    return np.arctan(np.pi * f * step) / (np.pi * step)
+
+
+def test_trapezoidal_uniform_step():
+    # A trace read at 11.977 GHz, 2 ps steps, is a 12 GHz resonance
+    t, v = sine(warped(12e9, 2e-12), t_stop=3e-9, step=2e-12)
+    assert zero_crossing_frequency(t, v) == pytest.approx(11.9773e9, rel=2e-5)
+    assert trapezoidal_frequency(t, v) == pytest.approx(12e9, rel=2e-5)
+
+
+def test_trapezoidal_fine_step_moves_little():
+    t, v = sine(10e9, t_stop=3e-9, step=1e-13)
+    assert trapezoidal_frequency(t, v) / 10e9 - 1 == pytest.approx((np.pi * 1e-3) ** 2 / 3,
+                                                                   rel=0.02)
+
+
+@pytest.mark.parametrize("first, second", [(1e-12, 3e-12), (3e-12, 1e-12)])
+def test_trapezoidal_unequal_steps(first, second):
+    # Times a and b at each step: the window's step is sqrt((a h1^2 + b h2^2) / (a + b))
+    t = np.concatenate([np.arange(0, 1.5e-9, first), np.arange(1.5e-9, 3e-9, second)])
+    f = 11e9
+    v = np.sin(2 * np.pi * f * (t - 7.3e-12))
+    crossings = rising_crossings(t, v)
+    a, b = 1.5e-9 - crossings[0], crossings[-1] - 1.5e-9
+    step = np.sqrt((a * first ** 2 + b * second ** 2) / (a + b))
+    expected = np.tan(np.pi * f * step) / (np.pi * step)
+    assert trapezoidal_frequency(t, v) == pytest.approx(expected, rel=5e-6)
+
+
+def test_trapezoidal_step_too_long():
+    t, v = sine(10e9, t_stop=3e-9, step=30e-12)
+    with pytest.raises(ValueError, match="too long"):
+        trapezoidal_frequency(t, v)
+
+
+def test_trapezoidal_bad_input():
+    t, v = sine(10e9, t_stop=1e-9, step=1e-12)
+    v[300] = np.nan
+    with pytest.raises(ValueError):
+        trapezoidal_frequency(t, v)
+    with pytest.raises(ValueError):
+        trapezoidal_frequency(t[:40], v[:40])

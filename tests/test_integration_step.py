@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, run_ngspice
-from manor.frequency import amplitude, zero_crossing_frequency
+from manor.frequency import amplitude, trapezoidal_frequency, zero_crossing_frequency
 from manor.waveform import read_wrdata
 
 
@@ -30,6 +30,9 @@ def test_ideal_lc_12ghz(tmp_path):
     assert np.max(np.diff(t)) == pytest.approx(step, rel=1e-6)
 
     expected = 1 / (2 * np.pi * np.sqrt(0.25e-9 * 1 / ((2 * np.pi * 12e9) ** 2 * 0.25e-9)))
-    measured = zero_crossing_frequency(t, v, t_start=1e-9)
-    assert measured == pytest.approx(expected, rel=1e-3)
+    # The raw reading is theta^2 / 12 low, and the mapped one lands on 12 GHz
+    theta = 2 * np.pi * expected * step
+    reading = zero_crossing_frequency(t, v, t_start=1e-9)
+    assert 1 - reading / expected == pytest.approx(theta ** 2 / 12, rel=0.05)
+    assert trapezoidal_frequency(t, v, t_start=1e-9) == pytest.approx(expected, rel=2e-5)
     assert amplitude(t, v, t_start=1e-9) == pytest.approx(1.2, rel=1e-3)

@@ -59,6 +59,29 @@ def zero_crossing_frequency(t, v, t_start=None, t_stop=None):
     return (crossings.size - 1) / (crossings[-1] - crossings[0])
 
 
+def trapezoidal_frequency(t, v, t_start=None, t_stop=None):
+    """Zero-crossing frequency in Hz of a trapezoidal run, with the rule's warping removed.
+
+    The trapezoidal rule maps a resonance at f to one at atan(pi f h) / (pi h)
+    for a step h, so a 12 GHz tank reads 0.19 % low at 2 ps. The phase that a
+    step loses goes as h^3, so the steps between the first and last rising
+    crossing count as one step sqrt(sum h^3 / sum h), and the reading is
+    mapped back by f = tan(pi f_read h) / (pi h).
+    """
+    crossings = rising_crossings(t, v, t_start, t_stop)
+    if crossings.size < 2:
+        raise ValueError(f"{crossings.size} rising crossings, at least 2 needed")
+    reading = (crossings.size - 1) / (crossings[-1] - crossings[0])
+    times = increasing(t)[0]
+    inside = times[(times >= crossings[0]) & (times <= crossings[-1])]
+    steps = np.diff(np.concatenate(([crossings[0]], inside, [crossings[-1]])))
+    step = np.sqrt(np.sum(steps ** 3) / np.sum(steps))
+    angle = np.pi * reading * step
+    if not angle < 0.25 * np.pi:
+        raise ValueError(f"step of {step * 1e12:.3g} ps is too long for {reading / 1e9:.4g} GHz")
+    return np.tan(angle) / (np.pi * step)
+
+
 def amplitude(t, v, t_start=None, t_stop=None):
     """Half the peak-to-peak value in the window."""
     t, v = _window(t, v, t_start, t_stop)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from manor.frequency import amplitude, zero_crossing_frequency
+from manor.frequency import amplitude, trapezoidal_frequency
 from manor.waveform import read_wrdata
 
 LEVELS = 5
@@ -130,7 +130,7 @@ def code_rows(path, code):
     for start, stop in measure_windows(t, gate):
         inside = (t >= start) & (t <= stop)
         level = float(np.median(vts[inside]))
-        rows.append((code, level, zero_crossing_frequency(t, vdiff, start, stop),
+        rows.append((code, level, trapezoidal_frequency(t, vdiff, start, stop),
                      amplitude(t, vdiff, start, stop)))
     if len(rows) != LEVELS:
         raise ValueError(f"{path}: {len(rows)} measure windows, expected {LEVELS}")

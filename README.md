@@ -102,38 +102,40 @@ The project is judged by `signoff`, the sign-off command installed on this
 machine (`signoff help` describes it). The project needs it and does not
 reimplement any of its checks. Its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that
-failed stands in signoff/pending with its reason. signoff/manor.toml lists
-the leaf cells and the benches, and includes signoff/manor.limits.toml, the
-locked limits of the specification.
+failed stands in signoff/pending with its reason. The configurations are
+listed in the table below.
+
+| Configuration | Kind | What it judges |
+|---|---|---|
+| signoff/manor.toml | models | Every row of the specification and the project's own rows, on the extracted core with the other blocks as schematics; includes signoff/manor.limits.toml, the locked limits |
+| signoff/vco_core.toml | analog | DRC, LVS and extraction of the pair and tail, and their negative conductance |
+| signoff/varactor.toml | analog | DRC, LVS and the project's own extraction of the varactor, and its C-V slope at fast |
+| signoff/cap_array.toml | analog | DRC, LVS and extraction of the bank array, its carry step, and the planted layout fault |
+
+The crossings of the corners (ss at 85 C, ff at 1.08 V, and the passives'
+corners against the transistors') are run outside CI by `make crossings`
+and recorded in doc/crossings.rst.
 
 ## 5. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind. They need
-ngspice 45, Icarus Verilog and signoff on the PATH, and install the rest.
+ngspice 45, Icarus Verilog, KLayout, Magic and signoff on the PATH, with the
+IHP SG13G2 kit under $PDK_ROOT, and install the rest (numpy, gdstk and
+pytest into a virtual environment under build/, with the measurement package
+from python/).
 
 ```
-make          # build the logic and gm/ID tables, run the whole circuit at typ
-make check    # tests, then signoff run on each configuration in signoff/
+make          # venv, logic, gm/ID tables and the drawn core, then the whole circuit at typ
+make check    # tests, layout rules, then signoff run on each configuration in signoff/
 ```
 
 `bash .ci/run` is what CI runs: it installs the Debian packages, runs
 `make check`, prints signoff/pending and fails on `SIGNOFF FAIL` or
-`SIGNOFF ERROR`.
+`SIGNOFF ERROR`. Other targets are `make layout` (GDS and the project's own
+extractions under build/layout), `make rules` (LU.b and wide-metal spacing),
+`make pictures` (doc/layout/*.png) and `make crossings`.
 
-The run times of the first cut, in CPU time of one ngspice thread on this
-machine with other runs beside it, are listed in the table below.
-
-| Run | CPU time | Note |
-|---|---|---|
-| tune, one code | 23 to 30 s | 17 ns at 1.4 ps, trapezoidal |
-| tune, 64 codes, one corner | 27 to 28 min | plan was 11 min |
-| whole, one corner | 16 to 18.5 min | 515 ns, 4 ps step limit |
-| steps, one mismatch sample | 4.2 min | 12 codes |
-| startup, slow | about 1 min | 60 ns |
-| noise, one corner | about 1 min | |
-| divide, one corner | 2.5 to 3.5 min | codes 0 and 63 |
-| power, typ | 1.6 min | 60 ns |
-| CI (.ci/run), 8 cores | 24.5 min (1469 s) | wall time, all benches and the fault |
+RUN_TIMES
 
 ## 6. Files
 
@@ -143,12 +145,14 @@ The files are arranged as the table below shows.
 |---|---|
 | spice/ | One hand-written subcircuit per leaf block; manor.spice wires them |
 | rtl/ | Calibration logic (SystemVerilog) and its d_cosim wrapper |
+| layout/ | gdstk script of the drawn core, the kit PCell writer, the project's own extraction and the picture script |
 | benches/ | ngspice testbenches and their post scripts |
-| python/manor/ | Waveform reading, frequency, tank Q, Leeson and decision measurement |
-| tests/ | pytest tests, Icarus testbench, test inputs in tests/cases/ |
-| tools/gmid/ | gm/ID sweep deck and script; doc/gmid/ holds the generated tables |
-| signoff/ | Sign-off configuration, locked limits and the pending list |
-| doc/ | Review findings and design failures |
+| python/manor/ | Waveform reading, frequency, tank Q, Leeson, decisions, device stress and layout rules (installed as a package) |
+| tests/ | pytest tests, Icarus testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
+| tools/ | gm/ID tables (tools/gmid, output in doc/gmid), crossing runs and the results table |
+| signoff/ | Sign-off configurations, locked limits and the pending list |
+| crossings/ | Configuration of the crossing corners, run outside CI |
+| doc/ | Review findings, design failures, crossing runs and layout pictures |
 
 ## 7. References
 
