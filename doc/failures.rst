@@ -487,23 +487,28 @@ in its place.
 45. CI time, second and third attempts
 --------------------------------------
 
-The landed CI run of the 6-code steps bench took 2251 s, still over the
-30 min that CI must keep. Two costs were cut without easing a figure, each
-measured on one run folder at typ.
+The CI run of the commit with the 6-code steps bench took 2251 s, still over
+the 30 min that CI must keep. Two costs were cut without easing a figure,
+each first tried on single runs copied from a run folder.
 
-Frequency benches: a tune half took 830 s at 1.4 ps and reltol 1e-4. A step
-of 2.8 ps saved only 30 %, because each step then needs more Newton
-iterations, and it read 0.37 % low. At 2 ps and reltol 1e-3 a tune half
-takes 524 s. The trapezoidal rule's warping, f_read = atan(pi f h) / (pi h),
-is now mapped back in manor.frequency.trapezoidal_frequency, with the step
-taken from the run's own time points. At code 63 the mapped readings at 1.0,
-1.4 and 2 ps agree within 0.003 % with a 0.35 ps run, so the figures moved
-up by the old bias: band_low and band_high at typ by 0.05 and 0.09 %.
+Frequency benches: a tune half took 830 s at typ at 1.4 ps and reltol 1e-4. On
+code 63 at ff, 1.08 V and 85 C, a step of 2.8 ps saved only 30 %, because each
+step then cost more, and it read 0.34 % low. At 2 ps and reltol 1e-3 a tune
+half takes 524 s. The trapezoidal rule's warping, f_read = atan(pi f h) / (pi
+h), is now mapped back in manor.frequency.trapezoidal_frequency, with the step
+taken from the run's own time points. On that code the mapped readings at 1.0,
+1.4 and 2 ps agree within 0.003 % with a 0.35 ps run, so the figures moved up
+by the old bias: band_low and band_high at typ by 0.05 and 0.09 %.
 
 Whole circuit: the trrandom noise source ran to the end of the run, and each
 of its 25 ps breakpoints cut the step, so the typ run took 222 000 time
-points where the 4 ps limit alone gives about 150 000. Steps of 5 and 6 ps
-gained nothing once the noise stopped, because the divider edges then set
-the step. The noise is now a seeded PWL burst over the first 40 ns, over
-twice the slowest start-up, and the typ run takes 159 000 points and 606 s
-(985 s in the first CI run). The start-up from noise stays judged by the startup bench.
+points where the 4 ps limit alone gives about 150 000. Step limits of 5 and
+6 ps gained nothing once the noise stopped: the truncation-error control held
+the step near 4.2 ps and each step cost more. The noise is now a seeded PWL
+burst over the first 40 ns, over twice the slowest start-up, and the typ run
+takes 159 000 points and 606 s
+(985 s in the first CI run). The start-up from noise stays judged by the
+startup bench.
+
+The CI run of both changes on a clean clone took 1477 s; the whole-circuit
+runs started 11.5 min into the spec check in place of 18.8 min.

@@ -5,16 +5,32 @@
 """Print the README's results table from the spec/values.csv of each configuration's run."""
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 
-# What signoff's netlist column means here: in signoff/manor.toml the drawn
-# core is extracted and the other blocks are schematics, and a configuration
-# of kind analog holds one drawn cell alone.
+# What signoff's netlist column means here. A configuration of kind analog
+# holds one drawn cell alone ("layout"). signoff writes "schematic" for a run
+# in which any block is a schematic, so a row whose bench folders all hold
+# the extraction of the three drawn cells is called "extracted core".
 SOURCES = {"configured": "extracted core", "layout": "extracted", "schematic": "schematic"}
+DRAWN = ("vco_core", "varactor", "cap_array")
+
+
+def holds_drawn_core(run_folder, figure):
+    """Whether every run of the row's bench simulated the drawn cells' extraction."""
+    bench = figure.split(".")[0]
+    cells = sorted((Path(run_folder) / "spec" / bench).glob("*/cells.spice"))
+    if not cells:
+        return False
+    for path in cells:
+        found = set(re.findall(r"^\* (\w+), extracted by ", path.read_text(), re.M))
+        if not set(DRAWN) <= found:
+            return False
+    return True
 
 
 def rows_of(config):
@@ -35,7 +51,8 @@ def main(signoff_folder, run_name):
         if config.name.endswith(".limits.toml"):
             continue
         values = {}
-        with open(Path(signoff_folder) / config.stem / "spec/values.csv") as handle:
+        run = Path(signoff_folder) / config.stem
+        with open(run / "spec/values.csv") as handle:
             for row in csv.DictReader(handle):
                 values.setdefault(row["row"], []).append(row)
         for spec in rows_of(config):
@@ -50,6 +67,8 @@ def main(signoff_folder, run_name):
             pick = max if "max" in spec else min
             worst = pick(found, key=lambda row: float(row["value"]))
             source = SOURCES.get(worst["netlist"], worst["netlist"])
+            if worst["netlist"] == "schematic" and holds_drawn_core(run, spec["figure"]):
+                source = "extracted core"
             print(f"| {name} | {limit} | {float(worst['value']):.4g} {unit} | {worst['where']} | {source} | {run_name} |")
 
 
