@@ -23,7 +23,7 @@ def mapped(carrier_hz):
     """The carrier in GHz that the script reports for a trace read at carrier_hz.
 
     The script takes the trace as a trapezoidal run at STEP and removes the
-    rule's warping, tan(pi f h) / (pi h): 0.11 % up at 12.25 GHz.
+    rule's warping, tan(pi f h) / (pi h): 0.20 % up at 12.25 GHz.
     """
     return np.tan(np.pi * carrier_hz * STEP) / (np.pi * STEP) / 1e9
 

@@ -5,6 +5,7 @@
 """Print the README's results table from the spec/values.csv of each configuration's run."""
 
 import csv
+import functools
 import re
 import sys
 import tomllib
@@ -20,9 +21,9 @@ SOURCES = {"configured": "extracted core", "layout": "extracted", "schematic": "
 DRAWN = ("vco_core", "varactor", "cap_array")
 
 
-def holds_drawn_core(run_folder, figure):
-    """Whether every run of the row's bench simulated the drawn cells' extraction."""
-    bench = figure.split(".")[0]
+@functools.cache
+def holds_drawn_core(run_folder, bench):
+    """Whether every run of a bench simulated the drawn cells' extraction."""
     cells = sorted((Path(run_folder) / "spec" / bench).glob("*/cells.spice"))
     if not cells:
         return False
@@ -67,7 +68,7 @@ def main(signoff_folder, run_name):
             pick = max if "max" in spec else min
             worst = pick(found, key=lambda row: float(row["value"]))
             source = SOURCES.get(worst["netlist"], worst["netlist"])
-            if worst["netlist"] == "schematic" and holds_drawn_core(run, spec["figure"]):
+            if worst["netlist"] == "schematic" and holds_drawn_core(run, spec["figure"].split(".")[0]):
                 source = "extracted core"
             print(f"| {name} | {limit} | {float(worst['value']):.4g} {unit} | {worst['where']} | {source} | {run_name} |")
 

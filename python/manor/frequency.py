@@ -43,20 +43,29 @@ def _window(t, v, t_start, t_stop):
     return t[keep], v[keep]
 
 
-def rising_crossings(t, v, t_start=None, t_stop=None):
-    """Times where v passes from below zero to zero or above, interpolated."""
-    t, v = _window(t, v, t_start, t_stop)
+def _crossings(t, v):
+    """Rising crossings of a windowed trace."""
     index = np.nonzero((v[:-1] < 0) & (v[1:] >= 0))[0]
     before, after = v[index], v[index + 1]
     return t[index] - before * (t[index + 1] - t[index]) / (after - before)
 
 
-def zero_crossing_frequency(t, v, t_start=None, t_stop=None):
-    """Frequency in Hz over the whole periods between the first and last rising crossing."""
-    crossings = rising_crossings(t, v, t_start, t_stop)
+def _whole_periods(t, v):
+    """Rising crossings of a windowed trace, at least two, and the frequency they give."""
+    crossings = _crossings(t, v)
     if crossings.size < 2:
         raise ValueError(f"{crossings.size} rising crossings, at least 2 needed")
-    return (crossings.size - 1) / (crossings[-1] - crossings[0])
+    return crossings, (crossings.size - 1) / (crossings[-1] - crossings[0])
+
+
+def rising_crossings(t, v, t_start=None, t_stop=None):
+    """Times where v passes from below zero to zero or above, interpolated."""
+    return _crossings(*_window(t, v, t_start, t_stop))
+
+
+def zero_crossing_frequency(t, v, t_start=None, t_stop=None):
+    """Frequency in Hz over the whole periods between the first and last rising crossing."""
+    return _whole_periods(*_window(t, v, t_start, t_stop))[1]
 
 
 def trapezoidal_frequency(t, v, t_start=None, t_stop=None):
@@ -68,12 +77,9 @@ def trapezoidal_frequency(t, v, t_start=None, t_stop=None):
     crossing count as one step sqrt(sum h^3 / sum h), and the reading is
     mapped back by f = tan(pi f_read h) / (pi h).
     """
-    crossings = rising_crossings(t, v, t_start, t_stop)
-    if crossings.size < 2:
-        raise ValueError(f"{crossings.size} rising crossings, at least 2 needed")
-    reading = (crossings.size - 1) / (crossings[-1] - crossings[0])
-    times = increasing(t)[0]
-    inside = times[(times >= crossings[0]) & (times <= crossings[-1])]
+    t, v = _window(t, v, t_start, t_stop)
+    crossings, reading = _whole_periods(t, v)
+    inside = t[(t >= crossings[0]) & (t <= crossings[-1])]
     steps = np.diff(np.concatenate(([crossings[0]], inside, [crossings[-1]])))
     step = np.sqrt(np.sum(steps ** 3) / np.sum(steps))
     angle = np.pi * reading * step
