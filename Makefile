@@ -12,7 +12,7 @@ VVP     := $(BUILD)/rtl/manor_cal.vvp
 # post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all deps gmid rtl whole layout pictures rules crossings test check clean
+.PHONY: all deps gmid rtl whole layout pictures rules crossings datasheet test check clean
 
 # ------------------------------------------------------------------------------
 # Main job: build, then the whole circuit at the typical corner
@@ -32,7 +32,7 @@ deps: $(VENV)/.done
 $(VENV)/.done: requirements.txt pyproject.toml
 	@if ! /usr/bin/python3 -c 'import ensurepip, venv' 2>/dev/null; then \
 	    apt-get update -q && apt-get install -y -q python3-venv; fi
-	@for tool in ngspice iverilog vvp klayout magic signoff; do \
+	@for tool in ngspice iverilog vvp klayout magic yosys openroad signoff; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	/usr/bin/python3 -m venv $(VENV)
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -91,6 +91,16 @@ check: test gmid layout rules
 	@status=0; for config in $(CONFIGS); do \
 	    echo "signoff run $$config"; \
 	    signoff run $$config || status=1; done; exit $$status
+
+# Datasheet plots and tables from a finished signoff run. signoff/varactor.toml
+# judges its row at fast only, so the C-V sweeps of typ and slow come from a
+# sim of their own.
+RUN  ?= $(BUILD)/signoff
+NAME ?= local run
+
+datasheet: deps pictures
+	signoff sim signoff/varactor.toml cell_varactor --corner typ,slow,fast --out $(BUILD)/datasheet/varactor
+	$(PYTHON) tools/datasheet.py $(RUN) --varactor $(BUILD)/datasheet/varactor --name "$(NAME)"
 
 # Shortest block benches at the corner crossings, outside CI
 crossings: deps rtl layout

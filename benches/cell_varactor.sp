@@ -5,6 +5,7 @@ MANOR varactor cell testbench
 
 .param freq=10e9
 .csparam freq={freq} low=0.2 middle={vdd/2} high={vdd-0.2}
+.csparam supply={vdd} sweep_points=25
 
 * ------------------------------------------------------------------------------
 * Supply, tune line and differential drive
@@ -28,6 +29,28 @@ xvar    outp outn vt vdd 0 varactor
 altermod xvar.xv1:dsubw vj=0.4
 altermod xvar.xv2:dsubw vj=0.4
 altermod xvar.xv3:dsubw vj=0.4
+
+* ------------------------------------------------------------------------------
+* C-V sweep from 0 to vdd
+* ------------------------------------------------------------------------------
+
+* The loop's own vectors live in the constant plot and are read from every ac
+* plot, so the sweep must run before any other analysis.
+echo "vt_v c_p_ff c_n_ff" > varactor_cv.dat
+let sweep_index = 0
+while sweep_index < sweep_points
+  let sweep_vt = sweep_index * supply / (sweep_points - 1)
+  alter vts dc = $&sweep_vt
+  ac lin 1 10e9 10e9
+  let sweep_p = -1e15 * imag(i(vp)) / (pi * freq)
+  let sweep_n = 1e15 * imag(i(vn)) / (pi * freq)
+  echo "$&sweep_vt $&sweep_p $&sweep_n" >> varactor_cv.dat
+  let sweep_index = sweep_index + 1
+end
+
+* ------------------------------------------------------------------------------
+* Slope figures
+* ------------------------------------------------------------------------------
 
 * Each run's figures are kept in variables, which outlive its plot
 alter vts dc = $&low

@@ -1,6 +1,6 @@
 MANOR supply power of every transistor block at a fixed code
 * ------------------------------------------------------------------------------
-* power.sp    Total supply power at code 32
+* power.sp    Supply power at code 32, total and by block
 * ------------------------------------------------------------------------------
 
 .include ../spice/manor.spice
@@ -65,13 +65,34 @@ ikick     xdut.outn xdut.outp PWL(0 28m 2p 0)
 .options rshunt=1e8
 
 .control
-save i(vdd) i(vibias)
+* Split by block: the core from the coil's centre tap, the buffer from its
+* tail, and the two CML dividers from their clock pairs and bias branches.
+* The rest (converter, TSPC stages, bias and bank drivers) is the remainder.
+save i(vdd) i(vibias) @r.xdut.xcoil.rp[i] @r.xdut.xcoil.rn[i] @n.xdut.xbuf.xtail.nsg13_lv_nmos[ids]
+save @n.xdut.xdiv.xmc1.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmc2.nsg13_lv_nmos[ids] @n.xdut.xdiv.xsc1.nsg13_lv_nmos[ids] @n.xdut.xdiv.xsc2.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmr.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmd.nsg13_lv_nmos[ids]
+save @n.xdut.xdiv4.xmc1.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xmc2.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xsc1.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xsc2.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xmr.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xmd.nsg13_lv_nmos[ids]
 tran 2p 60n 0 2p
 meas tran supply_a avg i(vdd) from=30n to=60n
 meas tran ibias_a avg i(vibias) from=30n to=60n
+let centre = -(@r.xdut.xcoil.rp[i] + @r.xdut.xcoil.rn[i])
+meas tran core_a avg centre from=30n to=60n
+let buffer = @n.xdut.xbuf.xtail.nsg13_lv_nmos[ids]
+meas tran buffer_a avg buffer from=30n to=60n
+let dividers = @n.xdut.xdiv.xmc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xmc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xsc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xsc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xmr.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xmd.nsg13_lv_nmos[ids]
+let dividers = dividers + @n.xdut.xdiv4.xmc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xmc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xsc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xsc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xmr.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xmd.nsg13_lv_nmos[ids]
+meas tran dividers_a avg dividers from=30n to=60n
+
 * the vdd source feeds the bias pin too
 let total_mw = -supply * supply_a * 1000
+let core_mw = supply * core_a * 1000
+let buffer_mw = supply * buffer_a * 1000
+let dividers_mw = supply * dividers_a * 1000
+let rest_mw = total_mw - core_mw - buffer_mw - dividers_mw
 echo "total_mw = $&total_mw"
+echo "core_mw = $&core_mw"
+echo "buffer_mw = $&buffer_mw"
+echo "dividers_mw = $&dividers_mw"
+echo "rest_mw = $&rest_mw"
 rusage
 .endc
 .end

@@ -82,14 +82,20 @@ in the project covers the finding today.
      - Model agreement can be met by construction at codes used in the fit.
      - lesser
      - Three codes held out of the fit.
-     - none yet (the real-number model and its cal bench are not built)
+     - cal bench at every corner: model_agreement judges codes 11, 37 and
+       54, which the fit (codes 0, 1, 2, 4, 8, 16, 31, 32 and 63) never
+       reads, at all five tune levels
    * - R10
      - The div64-domain counter had no reset, so a stale count could be read
        after en toggles mid-window.
      - lesser
-     - en resets both domains asynchronously.
-     - tests/test_rtl.py (en dropped mid-search); the logic bench and flow
-       are not built yet
+     - en resets both domains asynchronously. The div64 domain's reset
+       synchroniser is cleared by the reference domain's reset, which
+       falls with en (doc/failures.rst, note 48).
+     - logic bench (en dropped inside a window, during the readout and in
+       test mode, then a full search checked against the model's best
+       code); reset test (logic_reset); flow bench (the two clocks
+       asynchronous); tests/test_rtl.py
    * - R11
      - tune_mux gates at mid-rail at slow have little drive, so their
        resistance and noise on vt can be large.

@@ -512,3 +512,83 @@ startup bench.
 
 The CI run of both changes on a clean clone took 1477 s; the whole-circuit
 runs started 11.5 min into the spec check in place of 18.8 min.
+
+46. Bit weights alone miss the tank by 1 %
+------------------------------------------
+
+The first model summed a fixed capacitance, six bit weights and the varactor
+and solved 1/(2 pi sqrt(L C)). Fitted by least squares to codes 0, 1, 2, 4,
+8, 16, 32 and 63 of the CI tune tables at mid-rail, it missed the other
+codes by up to 1.0 % at typ and 1.1 % at slow (code 31), and the held-out
+codes by about 0.5 %, the whole of the agreement limit. The apparent
+capacitance step per LSB falls from 8.6 fF at code 0 to 7.6 fF at code 63,
+so the bank does not add like fixed capacitors. The coil's series loss
+explains only 0.03 % of it. A term Cr (f / 10 GHz)^2 added to the tank
+capacitance, one more parameter, brings every code within 0.05 % at typ,
+0.20 % at slow and 0.08 % at fast with fit codes 0, 1, 2, 4, 8, 16, 31, 32
+and 63. The term stands for capacitance that grows with the swing, which
+grows with frequency. Its cause was not isolated further. The cal bench
+fits it at each corner.
+
+47. Icarus and the model's parameter file
+-----------------------------------------
+
+Icarus 13 reads a string with %s only into a vector, not into a string
+variable, and a case statement on a string compared every label as a
+120-bit vector against an empty value, so the reader looped on errors.
+The reader now scans into a vector and compares names in an if chain.
+Icarus also refuses unpacked array parameters, so the cal testbench holds
+its target words in an initialised array variable. The first reader
+accepted a file with 14 known lines, so a name given twice could hide a
+missing one, which then read as 0. It now fails a repeated, unknown or
+missing name, and tests/test_model.py runs each case in Icarus.
+
+48. div64 domain unknown after a reset from power-up
+----------------------------------------------------
+
+The reset test holds en low from time zero, with target and test unknown
+and div64 stopped, then releases en. band went unknown one bit per
+decision from 7.6 us on (unknown_outputs = 5). div_sync was cleared on the
+falling edge of en or on a div64 edge, and neither comes when en starts low
+and the VCO is off, so count and the captured value stayed unknown. Silicon
+clears on the level, so the miss was the RTL's. div_sync is now cleared by
+the reference domain's reset, which falls at the first reference edge with
+en low and at once when en falls, and the div64 domain still leaves reset on
+its own clock. The reset test reads 0 unknown outputs and the logic bench 0
+failures.
+
+49. Density rules on the routed logic alone
+-------------------------------------------
+
+The kit's KLayout deck, run by the stock flow's drc step on the routed
+logic, gives 15 items without metal fill and 11 with USE_FILL = 1. Each is
+a global density rule (Activ, GatPoly, Metal1 to Metal5) or a coverage rule
+over an 800 by 800 um chip window, flagged on the whole 246 um block. They
+are judged on the filled chip, which this block does not make up. The flow
+bench prints them as chip_density_rules and leaves them out of violations.
+Every other rule of the deck, the router's DRC and the antenna check give 0.
+
+50. Choice of the circuit fault that moves the model
+----------------------------------------------------
+
+A unit of bit 4 left out of the array was the first candidate. It makes
+code 16 equal to code 15, a repeated step and no gap, so the search still
+lands within one code of the best, and the fit takes the smaller step at
+code 16 and agrees with the held-out codes. It would be caught by LVS only,
+as the layout fault already is. The fault chosen crosses band3 and band4 in
+the port list of bank_switch. The fitted steps of bits 3 and 4 trade
+places, the bank no longer rises with the code, and at typ the search lands
+12 codes from the best (9.9 and 11.4 GHz), with two targets outside the
+landing code's fine range. The model still agrees with the transistors,
+since the fit follows the crossed weights.
+
+51. Varactor C-V sweep and the corners of its configuration
+-----------------------------------------------------------
+
+The C-V sweep added to the cell_varactor bench writes varactor_cv.dat in
+each run folder, but signoff/varactor.toml judges its one row at fast only,
+so a signoff run leaves the fast sweep alone. make datasheet runs the three
+corners with signoff sim (about 2 s of CPU). In the sweep's ngspice loop a
+vector made by let in an earlier analysis's plot was lost at the second
+pass, so the sweep runs ahead of every other analysis and appends each
+point to the file. The figures that the bench prints did not change.

@@ -44,9 +44,13 @@ module manor_cal (
         if (!en) ref_sync <= 2'b00;
         else     ref_sync <= {ref_sync[0], 1'b1};
 
-    always_ff @(posedge div64 or negedge en)
-        if (!en) div_sync <= 2'b00;
-        else     div_sync <= {div_sync[0], 1'b1};
+    // The div64 domain is cleared from the reference domain's reset, which
+    // falls with en as well. div64 does not run while en is low, so a clear
+    // from en alone would leave this domain unknown when en is low from
+    // power-up and never falls.
+    always_ff @(posedge div64 or negedge ref_reset_n)
+        if (!ref_reset_n) div_sync <= 2'b00;
+        else              div_sync <= {div_sync[0], 1'b1};
 
     assign ref_reset_n = ref_sync[1];
     assign div_reset_n = div_sync[1];

@@ -6,42 +6,22 @@
 
 import csv
 import functools
-import re
 import sys
-import tomllib
 from pathlib import Path
+
+from manor.datasheet import holds_drawn_core, spec_rows
 
 ROOT = Path(__file__).resolve().parents[1]
 
 # What signoff's netlist column means here. A configuration of kind analog
 # holds one drawn cell alone ("layout"). signoff writes "schematic" for a run
 # in which any block is a schematic, so a row whose bench folders all hold
-# the extraction of the three drawn cells is called "extracted core".
+# the extraction of the three drawn cells is called "extracted core". The
+# command benches judge the model and the logic rather than a netlist.
 SOURCES = {"configured": "extracted core", "layout": "extracted", "schematic": "schematic"}
-DRAWN = ("vco_core", "varactor", "cap_array")
-
-
-@functools.cache
-def holds_drawn_core(run_folder, bench):
-    """Whether every run of a bench simulated the drawn cells' extraction."""
-    cells = sorted((Path(run_folder) / "spec" / bench).glob("*/cells.spice"))
-    if not cells:
-        return False
-    for path in cells:
-        found = set(re.findall(r"^\* (\w+), extracted by ", path.read_text(), re.M))
-        if not set(DRAWN) <= found:
-            return False
-    return True
-
-
-def rows_of(config):
-    """The [[spec]] rows of a configuration and of the files it includes, locked ones first."""
-    text = tomllib.loads(config.read_text())
-    rows = []
-    included = text.get("include", [])
-    for name in [included] if isinstance(included, str) else included:
-        rows += rows_of(ROOT / name)
-    return rows + text.get("spec", [])
+BENCH_SOURCES = {"cal": "model fitted on the extracted core", "logic": "RTL with the model",
+                 "flow": "routed logic"}
+drawn_core = functools.cache(holds_drawn_core)
 
 
 def main(signoff_folder, run_name):
@@ -56,7 +36,7 @@ def main(signoff_folder, run_name):
         with open(run / "spec/values.csv") as handle:
             for row in csv.DictReader(handle):
                 values.setdefault(row["row"], []).append(row)
-        for spec in rows_of(config):
+        for spec in spec_rows(config, ROOT):
             name, unit = spec["name"], spec.get("unit", "")
             limit = (f"at most {spec['max']}" if "max" in spec else f"at least {spec['min']}") + f" {unit}"
             if spec.get("stretch"):
@@ -67,8 +47,11 @@ def main(signoff_folder, run_name):
                 continue
             pick = max if "max" in spec else min
             worst = pick(found, key=lambda row: float(row["value"]))
+            bench = spec["figure"].split(".")[0]
             source = SOURCES.get(worst["netlist"], worst["netlist"])
-            if worst["netlist"] == "schematic" and holds_drawn_core(run, spec["figure"].split(".")[0]):
+            if bench in BENCH_SOURCES:
+                source = BENCH_SOURCES[bench]
+            elif worst["netlist"] == "schematic" and drawn_core(run / "spec" / bench):
                 source = "extracted core"
             print(f"| {name} | {limit} | {float(worst['value']):.4g} {unit} | {worst['where']} | {source} | {run_name} |")
 

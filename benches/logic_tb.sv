@@ -1,0 +1,423 @@
+// ------------------------------------------------------------------------------
+// logic_tb.sv    Band search against the real-number VCO model
+// ------------------------------------------------------------------------------
+
+`timescale 1ns / 1fs
+
+module logic_tb;
+
+    localparam real REF_PERIOD = 25.0;
+    localparam real COUNT_HZ   = 10.0e6;
+    localparam int  MAX_WINDOWS = 8;
+
+    // The model parks the varactor at half of its supply, 1.2 V in model/typical.params
+    localparam real PARKED = 0.6;
+
+    logic        ref_clk = 1'b0;
+    logic        en      = 1'b0;
+    logic        test    = 1'b0;
+    logic [10:0] target  = 11'd0;
+    logic        stop_low  = 1'b0;
+    logic        stop_high = 1'b0;
+    real         vtune   = PARKED;
+
+    logic        vco_div64;
+    real         carrier_hz;
+    logic        div64;
+    logic [5:0]  band;
+    logic        park;
+    logic        done;
+    logic        gate;
+
+    assign div64 = stop_high ? 1'b1 : (stop_low ? 1'b0 : vco_div64);
+
+    manor_vco vco (
+        .en         (en),
+        .park       (park),
+        .band       (band),
+        .vtune      (vtune),
+        .div64      (vco_div64),
+        .carrier_hz (carrier_hz)
+    );
+
+    manor_cal dut (
+        .ref_clk (ref_clk),
+        .en      (en),
+        .test    (test),
+        .target  (target),
+        .div64   (div64),
+        .band    (band),
+        .park    (park),
+        .done    (done),
+        .gate    (gate)
+    );
+
+    always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
+
+    int failures = 0;
+    int checks   = 0;
+    int runs     = 0;
+
+    // A condition that is X or Z counts as a failure
+    task automatic check(input logic condition, input string message);
+        checks++;
+        if (condition !== 1'b1) begin
+            failures++;
+            $display("FAIL at %0t: %s", $realtime, message);
+        end
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Model's own figures
+    // ------------------------------------------------------------------------------
+
+    function automatic real counts_at(input int code);
+        return vco.frequency(6'(code), PARKED) / COUNT_HZ;
+    endfunction
+
+    function automatic real distance(input int code, input int goal);
+        real offset;
+        offset = counts_at(code) - goal;
+        return offset < 0.0 ? -offset : offset;
+    endfunction
+
+    // Nearest code by frequency, the lower one on a tie
+    function automatic int best_code(input int goal);
+        int best;
+        best = 0;
+        for (int code = 1; code < 64; code++)
+            if (distance(code, goal) < distance(best, goal)) best = code;
+        return best;
+    endfunction
+
+    // ------------------------------------------------------------------------------
+    // Window monitor
+    // ------------------------------------------------------------------------------
+
+    int   windows;
+    int   window_code    [MAX_WINDOWS];
+    real  window_open    [MAX_WINDOWS];
+    real  window_close   [MAX_WINDOWS];
+    real  window_carrier [MAX_WINDOWS];
+    logic window_stopped [MAX_WINDOWS];
+    logic window_read    [MAX_WINDOWS];
+    int   window_count   [MAX_WINDOWS];
+    real  en_time;
+    real  done_time;
+
+    always @(posedge en) begin
+        windows   = 0;
+        en_time   = $realtime;
+        done_time = -1.0;
+    end
+
+    always @(posedge gate)
+        if (en) begin
+            if (windows < MAX_WINDOWS) begin
+                window_code[windows]    = band;
+                window_open[windows]    = $realtime;
+                window_close[windows]   = -1.0;
+                window_carrier[windows] = carrier_hz;
+                window_stopped[windows] = stop_low || stop_high;
+                window_read[windows]    = 1'b0;
+            end
+            windows++;
+        end
+
+    always @(negedge gate) begin : read_count
+        int index;
+        index = windows - 1;
+        if (en && index >= 0 && index < MAX_WINDOWS) begin
+            window_close[index] = $realtime;
+            window_stopped[index] = window_stopped[index] || stop_low || stop_high;
+            repeat (2) @(posedge ref_clk);
+            #1;
+            if (en) begin
+                window_count[index] = dut.captured;
+                window_read[index]  = 1'b1;
+            end
+        end
+    end
+
+    always @(posedge done)
+        done_time = $realtime;
+
+    // ------------------------------------------------------------------------------
+    // Logic's rules on the counts read
+    // ------------------------------------------------------------------------------
+
+    int expected_codes [MAX_WINDOWS];
+    int expected_windows;
+    int expected_final;
+
+    task automatic apply_rules(input int goal, input logic mode);
+        int   code, value;
+        int   kept_code, kept_value, cleared_code, cleared_value;
+        logic kept_valid, cleared_valid;
+
+        code          = 0;
+        kept_code     = 0;
+        kept_value    = 0;
+        cleared_code  = 0;
+        cleared_value = 0;
+        kept_valid    = 1'b0;
+        cleared_valid = 1'b0;
+        expected_windows = 0;
+
+        for (int k = 5; k >= -1; k--) begin
+            int tried;
+            if (k < 0 && kept_valid) break;
+            tried = (k < 0) ? 0 : code | (1 << k);
+            expected_codes[expected_windows] = tried;
+            value = (expected_windows < windows && expected_windows < MAX_WINDOWS)
+                    ? window_count[expected_windows] << (mode ? 6 : 0) : 0;
+            expected_windows++;
+            if (value <= goal) begin
+                code       = tried;
+                kept_code  = tried;
+                kept_value = value;
+                kept_valid = 1'b1;
+            end else begin
+                cleared_code  = tried;
+                cleared_value = value;
+                cleared_valid = 1'b1;
+            end
+        end
+
+        if (!cleared_valid)
+            expected_final = kept_code;
+        else if (!kept_valid)
+            expected_final = cleared_code;
+        else if (cleared_value - goal < goal - kept_value)
+            expected_final = cleared_code;
+        else
+            expected_final = kept_code;
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Sequences
+    // ------------------------------------------------------------------------------
+
+    task automatic disable_logic();
+        en = 1'b0;
+        #1;
+        check(band == 6'd32 && park && !done && !gate,
+              $sformatf("reset state band=%0d park=%b done=%b gate=%b", band, park, done, gate));
+    endtask
+
+    task automatic start(input int goal, input logic mode);
+        disable_logic();
+        target = goal[10:0];
+        test   = mode;
+        #(3.0 * REF_PERIOD + 7.3);
+        en = 1'b1;
+    endtask
+
+    task automatic wait_done(input logic mode, input string name);
+        fork
+            wait (done);
+            #(mode ? 4000.0 : 60000.0);
+        join_any
+        disable fork;
+        check(done, $sformatf("%s: calibration did not finish", name));
+    endtask
+
+    // Every window against the model and the logic's rules, then the landing
+    // code against the model's best
+    task automatic judge(input int goal, input logic mode, input logic live, input string name);
+        real span, ideal, limit;
+        int  best;
+
+        runs++;
+        span = REF_PERIOD * (mode ? 4 : 256);
+        check(windows <= MAX_WINDOWS, $sformatf("%s: %0d windows", name, windows));
+
+        for (int i = 0; i < windows && i < MAX_WINDOWS; i++) begin
+            check(window_read[i], $sformatf("%s: window %0d was never read", name, i));
+            check(window_close[i] - window_open[i] == span,
+                  $sformatf("%s: window %0d lasted %0.3f ns", name, i, window_close[i] - window_open[i]));
+            if (window_stopped[i]) begin
+                check(window_count[i] == held_count_before(i),
+                      $sformatf("%s: window %0d with div64 stopped read %0d, held count %0d",
+                                name, i, window_count[i], held_count_before(i)));
+            end else begin
+                check(window_carrier[i] == vco.frequency(6'(window_code[i]), PARKED),
+                      $sformatf("%s: window %0d carrier %0.6e Hz, not the parked model", name, i,
+                                window_carrier[i]));
+                ideal = window_carrier[i] * span * 1.0e-9 / 64.0;
+                check(window_count[i] >= $floor(ideal) && window_count[i] <= $ceil(ideal),
+                      $sformatf("%s: window %0d at code %0d read %0d for %0.3f counts", name, i,
+                                window_code[i], window_count[i], ideal));
+            end
+        end
+
+        apply_rules(goal, mode);
+        check(windows == expected_windows,
+              $sformatf("%s: %0d windows, the rules give %0d", name, windows, expected_windows));
+        for (int i = 0; i < expected_windows && i < windows; i++)
+            check(window_code[i] == expected_codes[i],
+                  $sformatf("%s: window %0d at code %0d, the rules give %0d", name, i,
+                            window_code[i], expected_codes[i]));
+        check(band == expected_final,
+              $sformatf("%s: final code %0d, the rules give %0d", name, band, expected_final));
+        check(done && !park, $sformatf("%s: done=%b park=%b", name, done, park));
+
+        limit = mode ? 4.0 : 50.0;
+        check(done_time >= 0.0 && (done_time - en_time) / 1000.0 <= limit,
+              $sformatf("%s: calibration took %0.3f us", name, (done_time - en_time) / 1000.0));
+
+        // Each of the two counts compared at the end can be one count off (64 in
+        // test mode), so the landing code may miss the best by just under two.
+        best = best_code(goal);
+        if (live) begin
+            real allowed;
+            allowed = mode ? 128.0 : 2.0;
+            check(distance(band, goal) - distance(best, goal) < allowed,
+                  $sformatf("%s: code %0d is %0.2f counts off, best code %0d is %0.2f", name, band,
+                            distance(band, goal), best, distance(best, goal)));
+            if (!mode)
+                check(int'(band) >= best - 1 && int'(band) <= best + 1,
+                      $sformatf("%s: code %0d, best code %0d", name, band, best));
+        end
+
+        repeat (20) @(posedge ref_clk);
+        check(band == expected_final && done && !park, $sformatf("%s: result did not hold", name));
+
+        $display("%-30s target %4d test %b  windows %0d  final %2d  best %2d  %7.3f us", name, goal,
+                 mode, windows, band, best, (done_time - en_time) / 1000.0);
+    endtask
+
+    // The counter is cleared with en and holds its last count while div64 is stopped
+    function automatic int held_count_before(input int index);
+        return index == 0 ? 0 : window_count[index - 1];
+    endfunction
+
+    task automatic run_case(input int goal, input logic mode, input string name);
+        start(goal, mode);
+        wait_done(mode, name);
+        judge(goal, mode, 1'b1, name);
+    endtask
+
+    // ------------------------------------------------------------------------------
+    // Main sequence
+    // ------------------------------------------------------------------------------
+
+    int spec_targets [6] = '{950, 990, 1036, 1060, 1140, 1180};
+    int carries      [5] = '{31, 15, 47, 7, 55};
+
+    initial begin
+        int bottom, top, middle, goal;
+
+        $timeformat(-9, 3, " ns", 0);
+        #(2.0 * REF_PERIOD);
+        bottom = $rtoi(counts_at(0));
+        top    = $rtoi(counts_at(63));
+        $display("model: code 0 at %0.2f counts, code 63 at %0.2f counts", counts_at(0), counts_at(63));
+        check(bottom > 0 && top > bottom + 63, "model band does not rise with code");
+
+        // Targets of the specification and beyond the band
+        foreach (spec_targets[i])
+            run_case(spec_targets[i], 1'b0, $sformatf("normal %0d", spec_targets[i]));
+        run_case(0, 1'b0, "normal target 0");
+        run_case(2047, 1'b0, "normal target 2047");
+
+        // Band edges
+        for (int offset = -1; offset <= 2; offset++) begin
+            run_case(bottom + offset, 1'b0, $sformatf("normal bottom %+0d", offset));
+            run_case(top + offset, 1'b0, $sformatf("normal top %+0d", offset));
+        end
+
+        // Midpoints between neighbours, at the carries and inside a bit group
+        foreach (carries[i]) begin
+            middle = $rtoi((counts_at(carries[i]) + counts_at(carries[i] + 1)) / 2.0);
+            for (int offset = -1; offset <= 1; offset++)
+                run_case(middle + offset, 1'b0, $sformatf("normal mid %0d/%0d %+0d", carries[i],
+                                                           carries[i] + 1, offset));
+        end
+
+        // Sweep across the band and past both ends
+        for (goal = bottom - 40; goal <= top + 40; goal += 29)
+            run_case(goal, 1'b0, $sformatf("normal sweep %0d", goal));
+
+        // Test mode, four-cycle windows and counts shifted by six
+        foreach (spec_targets[i])
+            run_case(spec_targets[i], 1'b1, $sformatf("test %0d", spec_targets[i]));
+        run_case(0, 1'b1, "test target 0");
+        run_case(2047, 1'b1, "test target 2047");
+        run_case(bottom, 1'b1, "test bottom");
+        run_case(top, 1'b1, "test top");
+
+        // en dropped inside the third window, then a new search
+        start(1180, 1'b0);
+        wait (windows == 3);
+        #(REF_PERIOD * 100);
+        check(gate && dut.count > 0, "counter idle inside the third window");
+        disable_logic();
+        #200;
+        target = 11'd990;
+        #10;
+        en = 1'b1;
+        wait_done(1'b0, "restart after en drop");
+        judge(990, 1'b0, 1'b1, "restart after en drop");
+
+        // en dropped while a count is read, and in a test-mode window
+        start(1060, 1'b0);
+        wait (windows == 2);
+        @(negedge gate);
+        @(posedge ref_clk);
+        #3;
+        disable_logic();
+        #100;
+        target = 11'd1140;
+        en = 1'b1;
+        wait_done(1'b0, "restart after drop at read");
+        judge(1140, 1'b0, 1'b1, "restart after drop at read");
+
+        start(1180, 1'b1);
+        wait (windows == 4);
+        #(REF_PERIOD * 2);
+        disable_logic();
+        #60;
+        target = 11'd950;
+        en = 1'b1;
+        wait_done(1'b1, "test restart");
+        judge(950, 1'b1, 1'b1, "test restart");
+
+        // div64 stopped low or high before en, and after the second window
+        stop_low = 1'b1;
+        start(1000, 1'b0);
+        wait_done(1'b0, "div64 stopped low");
+        judge(1000, 1'b0, 1'b0, "div64 stopped low");
+        check(band == 6'd63, "div64 stopped low did not end at code 63");
+        stop_low = 1'b0;
+
+        stop_high = 1'b1;
+        start(0, 1'b1);
+        wait_done(1'b1, "div64 stopped high");
+        judge(0, 1'b1, 1'b0, "div64 stopped high");
+        stop_high = 1'b0;
+
+        start(1000, 1'b0);
+        wait (windows == 2);
+        @(negedge gate);
+        repeat (3) @(posedge ref_clk);
+        stop_low = 1'b1;
+        wait_done(1'b0, "div64 stopped mid-search");
+        judge(1000, 1'b0, 1'b0, "div64 stopped mid-search");
+        stop_low = 1'b0;
+
+        run_case(1000, 1'b0, "normal after div64 returns");
+
+        $display("runs = %0d", runs);
+        $display("checks = %0d", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+    // A sequence that hangs gives no figure at all
+    initial begin
+        #20.0e6;
+        $fatal(1, "sequence did not finish by %0t", $realtime);
+    end
+
+endmodule

@@ -1,0 +1,153 @@
+# ------------------------------------------------------------------------------
+# calibration.py    Figures of the cal bench from its Icarus run
+# ------------------------------------------------------------------------------
+
+import math
+import re
+
+from manor.tuning import LEVELS
+
+TARGETS_GHZ = (9.5, 9.9, 10.36, 10.6, 11.4, 11.8)
+HELD_OUT_CODES = (11, 37, 54)
+CODES = 64
+MARGIN_V = 0.2
+MIDDLE_CODE = 32
+
+COLUMNS = ("target_ghz", "target_word", "landing_code", "best_code", "f_code32_ghz", "f_landing_ghz",
+           "error_before_mhz", "error_after_mhz", "fine_low_ghz", "fine_high_ghz", "time_us")
+
+SIMULATOR_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
+                             r"Unable to open input file|no such command")
+
+RESULT = re.compile(r"calibration target (\d+) band (\d+) time_ns (\S+)")
+TIMEOUT = re.compile(r"timeout target (\d+) cycles (\d+)")
+ENTRY = re.compile(r"model code (\d+) vt (\S+) frequency (\S+)")
+END = "end of table"
+
+
+def target_word(ghz):
+    """Target count, the frequency over 10 MHz."""
+    return round(ghz * 100)
+
+
+def simulator_errors(text):
+    """Lines of an ngspice log that make its results worthless."""
+    return [line.strip() for line in text.splitlines() if SIMULATOR_ERROR.search(line)]
+
+
+def worst(values):
+    """Largest of the values; an empty list or a value that is not finite fails."""
+    values = [float(value) for value in values]
+    if not values or not all(map(math.isfinite, values)):
+        raise ValueError(f"no worst among {values}")
+    return max(values)
+
+
+# ------------------------------------------------------------------------------
+# Testbench output
+# ------------------------------------------------------------------------------
+
+def _parse(pattern, line):
+    match = pattern.fullmatch(line)
+    if not match:
+        raise ValueError(f"garbled testbench line: {line!r}")
+    return match.groups()
+
+
+def read_testbench(text):
+    """({target word: (band, time_ns)}, {code: {vt: f_hz}}) from the testbench's output.
+
+    Every target of TARGETS_GHZ must have finished exactly once, and the table
+    must hold every code at the five tune levels and end with its end line.
+    """
+    landings, table, ended = {}, {}, False
+    for line in map(str.strip, text.splitlines()):
+        if line.startswith("timeout"):
+            word, cycles = _parse(TIMEOUT, line)
+            raise ValueError(f"target {word} did not finish within {cycles} reference cycles")
+        if line.startswith("calibration"):
+            word, band, time = _parse(RESULT, line)
+            if int(word) in landings:
+                raise ValueError(f"target {word} reported twice")
+            landings[int(word)] = (int(band), float(time))
+        elif line.startswith("model"):
+            code, level, value = _parse(ENTRY, line)
+            levels = table.setdefault(int(code), {})
+            if round(float(level), 4) in levels:
+                raise ValueError(f"code {code} at {level} V reported twice")
+            levels[round(float(level), 4)] = float(value)
+        elif line == END:
+            ended = True
+
+    words = sorted(target_word(ghz) for ghz in TARGETS_GHZ)
+    if sorted(landings) != words:
+        raise ValueError(f"targets {sorted(landings)} finished, expected {words}")
+    if not ended:
+        raise ValueError("the model table has no end line")
+    if sorted(table) != list(range(CODES)) or any(len(levels) != LEVELS for levels in table.values()):
+        raise ValueError(f"the model table must hold codes 0 to {CODES - 1} at {LEVELS} levels each")
+    values = [band for band, _ in landings.values()] + [time for _, time in landings.values()]
+    values += [f for levels in table.values() for f in levels.values()]
+    if not all(map(math.isfinite, values)) or min(f for levels in table.values() for f in levels.values()) <= 0:
+        raise ValueError("a testbench value is not a positive finite number")
+    return landings, table
+
+
+def model_at(table, code, vt):
+    try:
+        return table[code][round(vt, 4)]
+    except KeyError:
+        raise ValueError(f"the model table has no code {code} at {vt:.4f} V") from None
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def nearest_code(table, target_hz, mid):
+    """Code whose mid-rail frequency lies nearest the target; a tie keeps the lower code."""
+    return min(sorted(table), key=lambda code: abs(model_at(table, code, mid) - target_hz))
+
+
+def target_rows(landings, table, supply_v):
+    """One row of COLUMNS a target, in the order of TARGETS_GHZ."""
+    mid, low, high = supply_v / 2, MARGIN_V, supply_v - MARGIN_V
+    rows = []
+    for ghz in TARGETS_GHZ:
+        word = target_word(ghz)
+        band, time_ns = landings[word]
+        target_hz = word * 10e6
+        ends = sorted((model_at(table, band, low), model_at(table, band, high)))
+        before, after = model_at(table, MIDDLE_CODE, mid), model_at(table, band, mid)
+        rows.append({
+            "target_ghz": target_hz / 1e9, "target_word": word, "landing_code": band,
+            "best_code": nearest_code(table, target_hz, mid),
+            "f_code32_ghz": before / 1e9, "f_landing_ghz": after / 1e9,
+            "error_before_mhz": abs(before - target_hz) / 1e6, "error_after_mhz": abs(after - target_hz) / 1e6,
+            "fine_low_ghz": ends[0] / 1e9, "fine_high_ghz": ends[1] / 1e9, "time_us": time_ns / 1e3,
+        })
+    return rows
+
+
+def agreement_pct(model, transistors, codes):
+    """Greatest |f_model / f_transistor - 1| x 100 over every level of the codes in the transistor table."""
+    errors = []
+    for code in codes:
+        if code not in transistors:
+            raise ValueError(f"code {code} is missing from the transistor table")
+        for level, (f, _) in transistors[code].items():
+            errors.append(abs(model_at(model, code, level) / f - 1) * 100)
+    return worst(errors)
+
+
+def figures(rows, model, transistors, fit_codes):
+    """The cal bench's figures from the target rows and the two frequency tables."""
+    return {
+        "code_error": worst(abs(row["landing_code"] - row["best_code"]) for row in rows),
+        "time_us": worst(row["time_us"] for row in rows),
+        "contain_misses": sum(not row["fine_low_ghz"] <= row["target_ghz"] <= row["fine_high_ghz"] for row in rows),
+        "model_error_pct": agreement_pct(model, transistors, HELD_OUT_CODES),
+        "error_before_mhz": worst(row["error_before_mhz"] for row in rows),
+        "error_after_mhz": worst(row["error_after_mhz"] for row in rows),
+        "fit_residual_pct": agreement_pct(model, transistors, fit_codes),
+    }

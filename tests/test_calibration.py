@@ -1,0 +1,168 @@
+# ------------------------------------------------------------------------------
+# test_calibration.py    Tests of the cal bench figures
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from manor import calibration
+from manor.tuning import tune_table
+
+LEVELS = (0.2, 0.55, 0.6, 0.65, 1.0)
+WORDS = (950, 990, 1036, 1060, 1140, 1180)
+
+
+def linear_hz(code, vt):
+    """f = 9.01 GHz + 46 MHz a code + 150 MHz/V about mid-rail at vdd = 1.2 V."""
+    return 9.01e9 + 46e6 * code + 150e6 * (vt - 0.6)
+
+
+def bench_output(landings, times=None, end=True):
+    times = times or [39518.0] * len(landings)
+    lines = [f"calibration target {word} band {band} time_ns {time:.3f}"
+             for word, band, time in zip(WORDS, landings, times)]
+    lines += [f"model code {code} vt {level:.6f} frequency {linear_hz(code, level):.9e}"
+              for code in range(64) for level in LEVELS]
+    if end:
+        lines.append("end of table")
+    lines.append("benches/cal_tb.sv:99: $finish called at 237737500000 (1fs)")
+    return "\n".join(lines) + "\n"
+
+
+# Best codes of the linear table: 9.5 GHz lies 10.65 codes up, so code 11;
+# 9.9 at 19.35, 10.36 at 29.35, 10.6 at 34.57, 11.4 at 51.96, 11.8 at 60.65
+BEST = (11, 19, 29, 35, 52, 61)
+
+
+def figures_of(landings, times=None):
+    found, table = calibration.read_testbench(bench_output(landings, times))
+    rows = calibration.target_rows(found, table, 1.2)
+    transistors = tune_table([(code, level, linear_hz(code, level), 0.8)
+                              for code in (0, 11, 37, 54) for level in LEVELS])
+    return rows, calibration.figures(rows, table, transistors, (0,))
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+
+def test_target_words():
+    assert [calibration.target_word(ghz) for ghz in calibration.TARGETS_GHZ] == list(WORDS)
+
+
+def test_exact_landing():
+    rows, result = figures_of(BEST)
+    assert [row["best_code"] for row in rows] == list(BEST)
+    assert result["code_error"] == 0
+    assert result["contain_misses"] == 0
+    assert result["time_us"] == pytest.approx(39.518, rel=1e-9)
+    # Code 32 sits at 10.482 GHz, 1318 MHz below 11.8 GHz
+    assert result["error_before_mhz"] == pytest.approx(1318, rel=1e-9)
+    # 10.6 GHz against code 35 at 10.62 GHz
+    assert result["error_after_mhz"] == pytest.approx(20, rel=1e-6)
+    assert result["model_error_pct"] == pytest.approx(0, abs=1e-9)
+
+
+def test_fine_range_of_a_row():
+    rows, _ = figures_of(BEST)
+    assert rows[0]["fine_low_ghz"] == pytest.approx(9.516 - 0.06, rel=1e-9)
+    assert rows[0]["fine_high_ghz"] == pytest.approx(9.516 + 0.06, rel=1e-9)
+    assert rows[0]["f_landing_ghz"] == pytest.approx(9.516, rel=1e-9)
+    assert rows[0]["error_before_mhz"] == pytest.approx(982, rel=1e-9)
+
+
+def test_far_landing_misses_its_fine_range():
+    # Code 14 at 9.654 GHz reaches down to 9.594 GHz only
+    landings = list(BEST)
+    landings[0] = 14
+    _, result = figures_of(landings)
+    assert result["code_error"] == 3
+    assert result["contain_misses"] == 1
+
+
+def test_model_error_known():
+    _, table = calibration.read_testbench(bench_output(BEST))
+    transistors = tune_table([(code, level, linear_hz(code, level) * (1 + 0.004 * (code == 37) * (level == 1.0)), 0.8)
+                              for code in calibration.HELD_OUT_CODES for level in LEVELS])
+    expected = 100 * (1 - 1 / 1.004)
+    assert calibration.agreement_pct(table, transistors, calibration.HELD_OUT_CODES) == pytest.approx(expected, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# Worst picked in both orders
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_code_and_time(order):
+    shifts = [0, 1, 0, 0, 0, 2][::order]
+    times = [39518.0, 39600.0, 39518.0, 39518.0, 39518.0, 45900.0][::order]
+    _, result = figures_of([best + shift for best, shift in zip(BEST, shifts)], times)
+    assert result["code_error"] == 2
+    assert result["time_us"] == pytest.approx(45.9, rel=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_agreement(order):
+    errors = dict(zip(calibration.HELD_OUT_CODES, [0.001, -0.003, 0.002][::order]))
+    _, table = calibration.read_testbench(bench_output(BEST))
+    transistors = tune_table([(code, level, linear_hz(code, level) / (1 + errors[code]), 0.8)
+                              for code in calibration.HELD_OUT_CODES for level in LEVELS])
+    assert calibration.agreement_pct(table, transistors, calibration.HELD_OUT_CODES) == pytest.approx(0.3, rel=1e-6)
+
+
+@pytest.mark.parametrize("values", [[1.0, 3.0, -5.0, 2.0], [2.0, -5.0, 3.0, 1.0]])
+def test_worst_takes_the_largest(values):
+    assert calibration.worst(values) == 3.0
+
+
+# ------------------------------------------------------------------------------
+# Missing and garbled input
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("values", [[], [1.0, float("nan")]])
+def test_worst_refuses(values):
+    with pytest.raises(ValueError):
+        calibration.worst(values)
+
+
+def test_timeout_fails():
+    text = bench_output(BEST).replace("calibration target 1060 band 35 time_ns 39518.000",
+                                        "timeout target 1060 cycles 4000")
+    with pytest.raises(ValueError, match="1060 did not finish"):
+        calibration.read_testbench(text)
+
+
+def test_missing_target_fails():
+    text = bench_output(BEST).replace("calibration target 1140 band 52 time_ns 39518.000\n", "")
+    with pytest.raises(ValueError, match="targets"):
+        calibration.read_testbench(text)
+
+
+def test_garbled_line_fails():
+    text = bench_output(BEST).replace("calibration target 990 band 19", "calibration target 990 band x19")
+    with pytest.raises(ValueError, match="garbled"):
+        calibration.read_testbench(text)
+
+
+def test_missing_end_fails():
+    with pytest.raises(ValueError, match="end line"):
+        calibration.read_testbench(bench_output(BEST, end=False))
+
+
+def test_missing_table_entry_fails():
+    text = bench_output(BEST).replace(f"model code 40 vt 0.650000 frequency {linear_hz(40, 0.65):.9e}\n", "")
+    with pytest.raises(ValueError, match="model table"):
+        calibration.read_testbench(text)
+
+
+def test_held_out_code_missing_from_transistors_fails():
+    _, table = calibration.read_testbench(bench_output(BEST))
+    transistors = tune_table([(code, level, linear_hz(code, level), 0.8) for code in (11, 54) for level in LEVELS])
+    with pytest.raises(ValueError, match="code 37"):
+        calibration.agreement_pct(table, transistors, calibration.HELD_OUT_CODES)
+
+
+def test_simulator_errors():
+    log = "Note: No compatibility mode selected!\nError: unknown subckt: xcoil\ntran done\n"
+    assert calibration.simulator_errors(log) == ["Error: unknown subckt: xcoil"]
+    assert calibration.simulator_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+    assert calibration.simulator_errors("Note: Simulation executed from .control section\n") == []

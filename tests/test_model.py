@@ -1,0 +1,198 @@
+# ------------------------------------------------------------------------------
+# test_model.py    Tests of the model fit and the SystemVerilog model
+# ------------------------------------------------------------------------------
+
+import math
+import subprocess
+
+import pytest
+
+from conftest import ROOT, require_tool
+from manor import calibration, model
+from manor.tuning import tune_table
+
+LEVELS = (0.2, 0.55, 0.6, 0.65, 1.0)
+
+# Unequal steps and a varactor with all three terms, so that a swapped bit or
+# term shows
+KNOWN = {
+    "inductance_h":    0.25e-9,
+    "zero_code_f":     1.08e-12,
+    "step_0_f":        10.1e-15,
+    "step_1_f":        20.6e-15,
+    "step_2_f":        40.3e-15,
+    "step_3_f":        81.9e-15,
+    "step_4_f":        163.0e-15,
+    "step_5_f":        328.0e-15,
+    "rising_f":        0.18e-12,
+    "varactor_1_f_v":  -43e-15,
+    "varactor_2_f_v2": 6e-15,
+    "varactor_3_f_v3": 31e-15,
+    "supply_v":        1.2,
+    "startup_s":       50e-9,
+}
+
+
+def synthetic_rows(parameters, codes):
+    return [(code, level, model.frequency(parameters, code, level), 0.8) for code in codes for level in LEVELS]
+
+
+def run_model(tmp_path, parameters_path):
+    """Compile the cal testbench and run it on a parameter file; returns (exit code, output)."""
+    require_tool("iverilog")
+    image = tmp_path / "cal_tb.vvp"
+    sources = [ROOT / "rtl" / "manor_cal.sv", ROOT / "model" / "manor_vco.sv", ROOT / "benches" / "cal_tb.sv"]
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
+                           capture_output=True, text=True, timeout=120)
+    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    done = subprocess.run(["vvp", "-n", str(image), f"+vco_parameters={parameters_path}"],
+                          capture_output=True, text=True, timeout=300)
+    return done.returncode, done.stdout + done.stderr
+
+
+def damaged_parameters(tmp_path, change):
+    """The known set with step_3_f left out, an unknown name added or rising_f given twice."""
+    path = tmp_path / "bad.params"
+    model.write_parameters(path, KNOWN, "known set")
+    lines = path.read_text().splitlines()
+    if change == "missing":
+        lines = [line for line in lines if not line.startswith("step_3_f")]
+    elif change == "unknown":
+        lines.append("step_6_f 1e-15")
+    else:
+        lines.append("rising_f 1e-13")
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+# ------------------------------------------------------------------------------
+# Tank equation
+# ------------------------------------------------------------------------------
+
+def test_frequency_without_rising_term():
+    parameters = KNOWN | {"rising_f": 0.0}
+    side = 1.08e-12 - 328.0e-15 - 10.1e-15
+    expected = 1 / (2 * math.pi * math.sqrt(0.25e-9 * side))
+    assert model.frequency(parameters, 33, 0.6) == pytest.approx(expected, rel=1e-12)
+
+
+def test_frequency_solves_the_equation():
+    f = model.frequency(KNOWN, 5, 0.9)
+    x = 0.9 - 0.6
+    side = 1.08e-12 - 10.1e-15 - 40.3e-15 + x * (-43e-15 + x * (6e-15 + x * 31e-15))
+    omega = 2 * math.pi * f
+    assert omega ** 2 * 0.25e-9 * (side + 0.18e-12 * (f / 10e9) ** 2) == pytest.approx(1.0, rel=1e-12)
+
+
+def test_frequency_direction():
+    assert model.frequency(KNOWN, 63, 0.6) > model.frequency(KNOWN, 0, 0.6)
+    # A negative first varactor term raises the frequency with vt
+    assert model.frequency(KNOWN, 20, 1.0) > model.frequency(KNOWN, 20, 0.2)
+
+
+# ------------------------------------------------------------------------------
+# Fit
+# ------------------------------------------------------------------------------
+
+def test_fit_recovers_parameters():
+    table = tune_table(synthetic_rows(KNOWN, model.FIT_CODES))
+    fitted = model.fit(table, 0.25e-9, 1.2)
+    assert list(fitted) == list(model.NAMES)
+    for name, value in KNOWN.items():
+        assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-21), name
+
+
+def test_fit_residual_of_exact_table_is_zero():
+    table = tune_table(synthetic_rows(KNOWN, model.FIT_CODES))
+    errors = model.residuals_pct(model.fit(table, 0.25e-9, 1.2), table, model.FIT_CODES)
+    assert len(errors) == len(model.FIT_CODES) * len(LEVELS)
+    assert max(map(abs, errors.values())) < 1e-8
+
+
+def test_fit_missing_code_fails():
+    codes = [code for code in model.FIT_CODES if code != 16]
+    with pytest.raises(ValueError, match="code 16"):
+        model.fit(tune_table(synthetic_rows(KNOWN, codes)), 0.25e-9, 1.2)
+
+
+def test_fit_missing_level_fails():
+    rows = [row for row in synthetic_rows(KNOWN, model.FIT_CODES) if not (row[0] == 4 and row[1] == 0.65)]
+    with pytest.raises(ValueError, match="code 4 has levels"):
+        model.fit(tune_table(rows), 0.25e-9, 1.2)
+
+
+def test_fit_garbled_table_fails(cases):
+    with open(cases / "model_garbled.csv") as handle:
+        rows = [line.split(",") for line in handle.read().splitlines()[1:]]
+    with pytest.raises(ValueError):
+        model.fit(tune_table(rows), 0.25e-9, 1.2)
+
+
+# ------------------------------------------------------------------------------
+# Parameter file and coil
+# ------------------------------------------------------------------------------
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / "known.params"
+    model.write_parameters(path, KNOWN, "known set")
+    assert model.read_parameters(path) == pytest.approx(KNOWN, rel=1e-9)
+
+
+@pytest.mark.parametrize("change", ["missing", "unknown", "twice"])
+def test_parameter_file_faults_in_python(tmp_path, change):
+    path = damaged_parameters(tmp_path, change)
+    with pytest.raises(ValueError):
+        model.read_parameters(path)
+
+
+def test_coil_inductance(cases):
+    assert model.coil_inductance(cases / "model_coil.spice") == pytest.approx(0.25e-9, rel=1e-12)
+
+
+def test_coil_unequal_halves_fail(tmp_path, cases):
+    path = tmp_path / "coil.spice"
+    path.write_text((cases / "model_coil.spice").read_text().replace("Ln   outn  mn   0.25n", "Ln   outn  mn   0.5n"))
+    with pytest.raises(ValueError, match="equal"):
+        model.coil_inductance(path)
+
+
+def test_coil_missing_fails(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt bias a b\nR1 a b 1k\n.ends bias\n")
+    with pytest.raises(ValueError):
+        model.coil_inductance(path)
+
+
+@pytest.mark.parametrize("text, value", [("0.25n", 0.25e-9), ("2.5e-10", 2.5e-10), ("1meg", 1e6), ("3m", 3e-3)])
+def test_spice_number(text, value):
+    assert model.spice_number(text) == pytest.approx(value, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# SystemVerilog model
+# ------------------------------------------------------------------------------
+
+def test_model_matches_python(tmp_path):
+    path = tmp_path / "known.params"
+    model.write_parameters(path, KNOWN, "known set")
+    code, output = run_model(tmp_path, path)
+    assert code == 0, output[-3000:]
+    _, table = calibration.read_testbench(output)
+    for index in range(64):
+        for level in LEVELS:
+            expected = model.frequency(KNOWN, index, level)
+            assert calibration.model_at(table, index, level) == pytest.approx(expected, rel=1e-8)
+
+
+@pytest.mark.parametrize("change, message", [("missing", "lacks step_3_f"), ("unknown", "unknown parameter step_6_f"),
+                                             ("twice", "rising_f given twice")])
+def test_parameter_file_faults_in_model(tmp_path, change, message):
+    path = damaged_parameters(tmp_path, change)
+    code, output = run_model(tmp_path, path)
+    assert code != 0 and message in output, output[-2000:]
+    assert "calibration target" not in output
+
+
+def test_model_missing_file_fails(tmp_path):
+    code, output = run_model(tmp_path, tmp_path / "absent.params")
+    assert code != 0 and "cannot open" in output

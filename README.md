@@ -137,10 +137,21 @@ listed in the table below.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/manor.toml | models | Every row of the specification and the project's own rows, on the extracted core with the other blocks as schematics, and the planted circuit fault (tests/faults/tail_clamp_on_enable.patch, caught by the startup row); includes signoff/manor.limits.toml, the locked limits |
+| signoff/manor.toml | models | Every row of the specification and the project's own rows, on the extracted core with the other blocks as schematics, the model's fit and calibration (cal bench), the logic's testbench and reset test (logic bench) and its OpenROAD flow (flow bench), and three planted faults (see below); includes signoff/manor.limits.toml, the locked limits |
 | signoff/vco_core.toml | analog | DRC, LVS and extraction of the pair and tail, and their negative conductance |
 | signoff/varactor.toml | analog | DRC, LVS and the project's own extraction of the varactor, and its C-V slope at fast |
 | signoff/cap_array.toml | analog | DRC, LVS and extraction of the bank array, its carry step, and the planted layout fault |
+
+The planted faults are patches that signoff applies to a copy of the
+project. Each must turn a passing row into a failing one. They are listed
+in the table below.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/tail_clamp_on_enable.patch | The tail line's clamp is driven by en instead of its complement | startup row (manor.toml) |
+| tests/faults/band_lines_crossed.patch | band3 and band4 swapped in the port list of bank_switch, which moves the model's fitted steps | cal_code row (manor.toml) |
+| tests/faults/final_keeps_farther_code.patch | The final comparison keeps the farther of the two neighbouring codes | logic_bench row (manor.toml) |
+| tests/faults/bank_unit_on_wrong_bit.patch | A bank unit of the drawn array wired to the wrong bit | LVS (cap_array.toml) |
 
 The crossings of the corners (ss at 85 C, ff at 1.08 V, and the passives'
 corners against the transistors') are run outside CI by `make crossings`
@@ -149,8 +160,9 @@ and recorded in doc/crossings.rst.
 ## 5. Set-up and use
 
 Two commands do all the set-up on a fresh machine of this kind. They need
-ngspice 45, Icarus Verilog, KLayout, Magic and signoff on the PATH, with the
-IHP SG13G2 kit under $PDK_ROOT, and install the rest (numpy, gdstk and
+ngspice 45, Icarus Verilog, KLayout, Magic, Yosys, OpenROAD and signoff on
+the PATH, with the IHP SG13G2 kit under $PDK_ROOT and the OpenROAD flow
+scripts under $FLOW_HOME, and install the rest (numpy, gdstk, matplotlib and
 pytest into a virtual environment under build/, with the measurement package
 from python/).
 
@@ -163,7 +175,9 @@ make check    # tests, layout rules, then signoff run on each configuration in s
 `make check`, prints signoff/pending and fails on `SIGNOFF FAIL` or
 `SIGNOFF ERROR`. Other targets are `make layout` (GDS and the project's own
 extractions under build/layout), `make rules` (LU.b and wide-metal spacing),
-`make pictures` (doc/layout/*.png) and `make crossings`.
+`make pictures` (doc/layout/*.png), `make crossings` and `make datasheet
+RUN=<signoff output folder> NAME=<run name>`, which writes the plots and
+tables of doc/datasheet.rst into doc/datasheet/ from a finished run.
 
 The CI run named in section 2 took 1477 s of wall time on 8 cores (1355 s
 of it the spec check of signoff/manor.toml) and 138 min of user CPU. The
@@ -193,14 +207,16 @@ The files are arranged as the table below shows.
 |---|---|
 | spice/ | One hand-written subcircuit per leaf block; manor.spice wires them |
 | rtl/ | Calibration logic (SystemVerilog) and its d_cosim wrapper |
+| model/ | Real-number model of the VCO and divider (SystemVerilog) and its typical parameters, written by the cal bench |
+| flow/ | OpenROAD flow configuration and constraints of the calibration logic |
 | layout/ | gdstk script of the drawn core, the kit PCell writer, the project's own extraction and the picture script |
 | benches/ | ngspice testbenches and their post scripts |
-| python/manor/ | Waveform reading, frequency, tank Q, Leeson, decisions, device stress and layout rules (installed as a package) |
+| python/manor/ | Waveform reading, frequency, tank Q, Leeson, decisions, device stress, layout rules, model fit, calibration figures, logic and flow reports, datasheet tables (installed as a package) |
 | tests/ | pytest tests, Icarus testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
-| tools/ | gm/ID tables (tools/gmid, output in doc/gmid), crossing runs and the results table |
+| tools/ | gm/ID tables (tools/gmid, output in doc/gmid), crossing runs, the results table and the datasheet's plots and tables |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
 | crossings/ | Configuration of the crossing corners, run outside CI |
-| doc/ | Review findings, design failures, crossing runs and layout pictures |
+| doc/ | Datasheet (doc/datasheet.rst, plots and tables in doc/datasheet/), review findings, design failures, crossing runs and layout pictures |
 
 ## 7. References
 
