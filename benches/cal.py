@@ -41,20 +41,39 @@ def simulate(folder):
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     (folder / ".spiceinit").write_text("\n".join(init + [f"osdi {osdi / name}" for name in OSDI]) + "\n")
 
-    deck = [
-        "MANOR cal testbench",
-        f".include {os.environ['SIGNOFF_HEADER']}",
-        f".include {os.environ['SIGNOFF_NETLIST']}",
-        ".control",
-        f"set codes = ( {' '.join(map(str, CODES))} )",
-        ".endc",
-        f".include {ROOT / 'benches' / 'tune_run.inc'}",
-        ".end",
-    ]
-    (folder / "cal.sp").write_text("\n".join(deck) + "\n")
-    text, seconds = run(["ngspice", "-b", "cal.sp"], folder, "ngspice.log")
-    if errors := calibration.simulator_errors(text):
-        sys.exit(f"ngspice: {errors[0]}, see {folder / 'ngspice.log'}")
+    # Three kinds of run share the tune benches' circuit and levels. The
+    # varactor codes visit the five tune levels. The other fit codes and two
+    # held-out codes only need mid-rail, so every level is put there and read
+    # in five short windows. One held-out code visits mid-rail +/- 0.25 V in
+    # place of +/- 50 mV, with the settling of the large steps, so that the
+    # model is also judged between the levels it was fitted on.
+    held = calibration.HELD_OUT_DELTA_V
+    middle = ".param vlow={vdd/2} vminus={vdd/2} vplus={vdd/2} vhigh={vdd/2} large=2p small=2p measure=0.4n"
+    decks = {
+        "levels":  (model.VARACTOR_CODES, []),
+        "middle":  ([code for code in CODES if code not in model.VARACTOR_CODES + (calibration.LEVELS_CODE,)],
+                    [middle]),
+        "held":    ((calibration.LEVELS_CODE,),
+                    [f".param vminus={{vdd/2-{held}}} vplus={{vdd/2+{held}}} small={{large}}"]),
+    }
+    seconds = 0.0
+    for name, (codes, overrides) in decks.items():
+        deck = [
+            f"MANOR cal testbench, {name} runs",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            ".control",
+            f"set codes = ( {' '.join(map(str, codes))} )",
+            ".endc",
+            f".include {ROOT / 'benches' / 'tune_run.inc'}",
+            *overrides,
+            ".end",
+        ]
+        (folder / f"{name}.sp").write_text("\n".join(deck) + "\n")
+        text, spent = run(["ngspice", "-b", f"{name}.sp"], folder, f"ngspice_{name}.log")
+        if errors := calibration.simulator_errors(text):
+            sys.exit(f"ngspice: {errors[0]}, see {folder / f'ngspice_{name}.log'}")
+        seconds += spent
     return seconds
 
 
@@ -64,10 +83,11 @@ def main():
 
     # Transistor runs
     ngspice_seconds = simulate(folder)
-    rows = read_runs(folder, CODES)
+    rows = model.merge_windows(read_runs(folder, CODES))
     transistors = tune_table(rows)
-    if abs(supply_from_levels(rows) - supply) > 1e-3:
-        sys.exit(f"tune levels give vdd = {supply_from_levels(rows):.4f} V, the corner has {supply} V")
+    tune_levels = [row for row in rows if row[0] in model.VARACTOR_CODES]
+    if abs(supply_from_levels(tune_levels) - supply) > 1e-3:
+        sys.exit(f"tune levels give vdd = {supply_from_levels(tune_levels):.4f} V, the corner has {supply} V")
 
     # Fit on the fit codes alone
     inductance = model.coil_inductance(os.environ["SIGNOFF_NETLIST"])
@@ -96,7 +116,7 @@ def main():
     with open(folder / "model_table.csv", "w") as handle:
         handle.write("code,f_low_ghz,f_mid_ghz,f_high_ghz\n")
         for code in sorted(table):
-            levels = (calibration.MARGIN_V, supply / 2, supply - calibration.MARGIN_V)
+            levels = (model.MARGIN_V, supply / 2, supply - model.MARGIN_V)
             handle.write(f"{code}," + ",".join(f"{calibration.model_at(table, code, level) / 1e9:.6f}"
                                                for level in levels) + "\n")
 

@@ -10,6 +10,7 @@ module cal_tb;
     localparam int  BOUND_CYCLES = 4000;
     localparam real MARGIN       = 0.2;
     localparam real DELTA        = 0.05;
+    localparam real HELD_DELTA   = 0.25;
 
     logic        ref_clk = 1'b0;
     logic        en      = 1'b0;
@@ -80,7 +81,7 @@ module cal_tb;
 
     initial begin
         real supply;
-        real levels [5];
+        real levels [7];
 
         // The model reads its parameters at time 0
         #1.0;
@@ -90,7 +91,9 @@ module cal_tb;
         foreach (targets[index]) calibrate(targets[index]);
         en = 1'b0;
 
-        levels = '{MARGIN, supply / 2.0 - DELTA, supply / 2.0, supply / 2.0 + DELTA, supply - MARGIN};
+        // the tune levels, and the two that only the held-out runs visit
+        levels = '{MARGIN, supply / 2.0 - DELTA, supply / 2.0, supply / 2.0 + DELTA, supply - MARGIN,
+                   supply / 2.0 - HELD_DELTA, supply / 2.0 + HELD_DELTA};
         for (int code = 0; code < 64; code++)
             foreach (levels[index])
                 $display("model code %0d vt %.6f frequency %.9e", code, levels[index],

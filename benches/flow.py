@@ -11,7 +11,7 @@ from pathlib import Path
 from manor.flow import flow_figures
 
 ROOT = Path(__file__).resolve().parent.parent
-CORES = 3
+CORES = 1
 
 
 def main():

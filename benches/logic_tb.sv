@@ -237,9 +237,9 @@ module logic_tb;
             check(window_close[i] - window_open[i] == span,
                   $sformatf("%s: window %0d lasted %0.3f ns", name, i, window_close[i] - window_open[i]));
             if (window_stopped[i]) begin
-                check(window_count[i] == held_count_before(i),
-                      $sformatf("%s: window %0d with div64 stopped read %0d, held count %0d",
-                                name, i, window_count[i], held_count_before(i)));
+                check(window_count[i] == 0,
+                      $sformatf("%s: window %0d with div64 stopped read %0d, not 0", name, i,
+                                window_count[i]));
             end else begin
                 check(window_carrier[i] == vco.frequency(6'(window_code[i]), PARKED),
                       $sformatf("%s: window %0d carrier %0.6e Hz, not the parked model", name, i,
@@ -286,11 +286,6 @@ module logic_tb;
         $display("%-30s target %4d test %b  windows %0d  final %2d  best %2d  %7.3f us", name, goal,
                  mode, windows, band, best, (done_time - en_time) / 1000.0);
     endtask
-
-    // The counter is cleared with en and holds its last count while div64 is stopped
-    function automatic int held_count_before(input int index);
-        return index == 0 ? 0 : window_count[index - 1];
-    endfunction
 
     task automatic run_case(input int goal, input logic mode, input string name);
         start(goal, mode);

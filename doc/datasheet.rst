@@ -248,7 +248,9 @@ over 256 reference cycles. A count at or below the target keeps the bit and
 a count above clears it. The counts of the two codes next to the target are
 stored, so the nearer one is picked without another window. A seventh
 window is needed only when the search ends at code 0. In test mode the
-window is 4 reference cycles and the count is shifted left by six.
+window is 4 reference cycles and the count is shifted left by six. A window
+in which div64 never ran is read as a count of 0, so a dead VCO drives the
+search up to code 63 rather than repeating an earlier count.
 
 7.2 Frequency error from target
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -286,18 +288,23 @@ The model solves w^2 L (C + Cr (f / 10 GHz)^2) = 1 for each side, with L
 the inductance_h parameter and Cr the rising_f parameter. The capacitance C
 is zero_code_f, less step_i_f for every bit i that is set, plus a cubic in
 x = vt - vdd/2 whose coefficients are varactor_1_f_v, varactor_2_f_v2 and
-varactor_3_f_v3. The term in Cr stands for the apparent tank capacitance
-that rises with frequency, which a plain sum of bit weights misses. The
-parameters are fitted at each
-corner to transistor runs of codes 0, 1, 2, 4, 8, 16, 31, 32 and 63 made by
-the cal testbench, and are listed in the table below.
+varactor_3_f_v3. The cubic is fitted over 0.2 V to vdd - 0.2 V and held at
+its end values outside that range. The term in Cr stands for the apparent
+tank capacitance that rises with frequency, which a plain sum of bit weights
+misses (doc/failures.rst, note 46). The parameters are fitted at each
+corner to transistor runs made by the cal testbench. The bank and Cr come
+from codes 0, 1, 2, 4, 8, 16, 31, 32 and 63 at mid-rail, and the varactor
+cubic from code 32 at the five tune levels. The parameters are listed in the
+table below.
 
 .. csv-table::
    :file: datasheet/model.csv
    :header-rows: 1
 
 The model is held to the transistors at codes 11, 37 and 54, which the fit
-never sees (the model agreement row above). It is also compared below with
+never sees (the model agreement row above). Codes 11 and 54 are read at
+mid-rail. Code 37 visits 0.2 V, mid-rail -0.25 V, mid-rail, mid-rail
++0.25 V and vdd - 0.2 V, so two of its levels are also new to the fit. It is also compared below with
 the tune testbench at every code and at the three vt levels. The table gives
 the largest error at each corner, and the plot gives the error at mid-rail
 with grey lines at 0.5 %. The held-out codes are circled.

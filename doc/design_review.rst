@@ -328,3 +328,81 @@ below.
      - The whole bench keeps its 100 Mohm shunt on every node and is run at
        every corner.
      - function row at typ, slow and fast
+
+5. Review of the model, calibration proof and logic sign-off
+------------------------------------------------------------
+
+The real-number model, its fit and the cal bench, the logic bench, and the
+logic flow made the plan concrete, and the div64 domain's reset changed (note
+48 of doc/failures.rst). The changed plan was read, with the specification
+alone, by a reviewer who had no part in it. The reviewer worked the reset
+sequences, the count and window arithmetic, the calibration time, the fit,
+the logic bench's acceptance rule and the flow constraints by hand, and
+found the reset on en, a late div64 start, the count readout crossing, the
+count range, the search bookkeeping, the landing accuracy, the acceptance
+rule, the calibration time (39.5 us, 46.1 us with the seventh window) and
+the en false path sound. The faults found are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The varactor cubic was judged only at the levels it was fitted on. A
+       steep curve such as Cv tanh(x / 0.15 V) fits exactly at the five tune
+       levels, yet the cubic reads 1.27 Cv against 0.96 Cv at x = 0.3 V,
+       turns over at 0.29 V, and gives -1.53 Cv at the rails.
+     - moderate
+     - Held-out code 37 runs mid-rail +/- 0.25 V in place of +/- 50 mV, so
+       model_error_pct also judges levels that the fit never reads. The fit
+       fails when the cubic's slope changes sign over 0.2 V to vdd - 0.2 V,
+       and the model holds the varactor at its end values outside that
+       range instead of extrapolating.
+     - cal bench (model_agreement at every corner);
+       tests/test_model.py (a turned-over varactor fails the fit, the
+       varactor is held outside the fine range); tests/test_calibration.py
+       (a miss at a held-out level alone is counted)
+   * - M2
+     - The count restarted only on a div64 edge, so once div64 stopped every
+       later window read the last count again. A dead VCO after the second
+       window at target 1036 kept reading 1010 and landed on code 32 with
+       done, as if the tank were alive.
+     - moderate
+     - The div64 domain toggles a flag at the first edge of each window, and
+       the reference domain synchronises it. A window in which the flag did
+       not move is read as a count of 0.
+     - logic bench (div64 stopped low, high, and after the second window:
+       every stopped window must read 0 and the search must follow the
+       logic's rules from those counts)
+   * - M3
+     - div64 was timed at 12.4 GHz / 64, only 5 % above 11.8 GHz, while the
+       fast corner reaches 12.29 GHz at code 63 and vdd - 0.2 V and about
+       12.35 GHz with vtune at vdd.
+     - lesser
+     - div64 is timed at 13.6 GHz / 64 (4.706 ns), 10 % above the fast
+       corner's highest carrier.
+     - flow bench (logic_setup and logic_hold at slow and fast)
+   * - M4
+     - The plan's text gave the synchroniser's input as an unsized 1, which
+       Yosys would take as 2'b01 and so never release the div64 domain.
+     - lesser
+     - The RTL has always written 1'b1. Only the plan's text was wrong.
+     - reset test (logic_reset) and logic bench, whose searches would all
+       end at code 63 with an unreleased div64 domain; flow bench
+       (synthesis of the same source)
+   * - M5
+     - The kit's global density rules and its 800 um window coverage rules
+       fail on the routed logic alone, and they cannot run on a chip that
+       the project does not make.
+     - lesser
+     - The 11 rules are waived at block level and written down with their
+       reason: the flow bench prints them as chip_density_rules, apart from
+       violations, and the README and the datasheet say so (doc/failures.rst,
+       note 49).
+     - flow bench (violations counts the router, the antenna check and every
+       other rule of the deck)

@@ -592,3 +592,20 @@ corners with signoff sim (about 2 s of CPU). In the sweep's ngspice loop a
 vector made by let in an earlier analysis's plot was lost at the second
 pass, so the sweep runs ahead of every other analysis and appends each
 point to the file. The figures that the bench prints did not change.
+
+52. CI time with the cal, logic and flow benches
+------------------------------------------------
+
+The first clean-clone CI run with the cal, logic and flow benches took
+1987 s, over the 30 min that CI must keep. Its spec check took 1447 s and
+its fault runs 475 s, of which the band_lines_crossed fault took two rounds
+of about 3.9 min, since its cal bench ran 3.7 min a corner. The first cal
+bench ran one transient for each of 17 codes. It now runs three decks a
+corner: code 32 across the five tune levels, the eight fit codes and the
+three held-out codes at mid-rail in one run each with five windows
+averaged, and code 37 at mid-rail and 0.25 V either side. A corner takes
+about 1.8 min. The figures of the new bench are those of the CI run that
+the README names. The flow bench runs OpenROAD on one
+thread in place of four, so that it no longer takes cores from the
+whole-circuit runs it overlaps; it takes about 2.5 min.
+

@@ -19,8 +19,8 @@ export SDC_FILE      = $(MANOR_FLOW)/constraint.sdc
 # SDC_FILE is unset by the time POST_CTS_TCL runs, so the path goes under a name of its own
 export MANOR_SDC = $(MANOR_FLOW)/constraint.sdc
 
-# div64 at 12.4 GHz / 64 is the faster clock
-export ABC_CLOCK_PERIOD_IN_PS = 5160
+# div64 is the faster clock
+export ABC_CLOCK_PERIOD_IN_PS = 4706
 
 # ------------------------------------------------------------------------------
 # Corners

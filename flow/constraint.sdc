@@ -6,7 +6,9 @@ current_design manor_cal
 source /opt/signoff/sdc.tcl
 
 set reference_period 25.0
-set divided_period   5.16
+# div64 is timed at 13.6 GHz / 64, 10 % above the highest carrier of the fast
+# corner (12.29 GHz at code 63 and vdd - 0.2 V, about 12.35 GHz with vtune at vdd)
+set divided_period   4.706
 
 # ------------------------------------------------------------------------------
 # Clocks

@@ -17,6 +17,7 @@ module manor_vco #(
 
     localparam real PI        = 3.141592653589793;
     localparam real REFERENCE = 1.0e10;
+    localparam real MARGIN    = 0.2;
 
     // ------------------------------------------------------------------------------
     // Parameters of the corner
@@ -86,10 +87,16 @@ module manor_vco #(
         else                   return level;
     endfunction
 
-    // The varactor adds c1 x + c2 x^2 + c3 x^3 about mid-rail, x = vt - vdd/2
+    // The varactor adds c1 x + c2 x^2 + c3 x^3 about mid-rail, x = vt - vdd/2.
+    // The cubic is fitted from 0.2 V to vdd - 0.2 V, the fine range, and is
+    // held at its end values outside it rather than extrapolated.
     function automatic real varactor_capacitance(input real vt);
         real x;
-        x = vt - supply / 2.0;
+        real reach;
+        reach = supply / 2.0 - MARGIN;
+        x     = vt - supply / 2.0;
+        if (x < -reach) x = -reach;
+        if (x > reach)  x = reach;
         return x * (varactor_slope[0] + x * (varactor_slope[1] + x * varactor_slope[2]));
     endfunction
 

@@ -76,6 +76,15 @@ module manor_cal (
         else if (gate_sync[1] && count != 12'hfff)
             count <= count + 12'd1;
 
+    // The counter toggles started at the first edge of every window. A window
+    // in which div64 never ran leaves it alone, and is read as a count of 0
+    // rather than the last window's count.
+    logic started;
+
+    always_ff @(posedge div64 or negedge div_reset_n)
+        if (!div_reset_n)                       started <= 1'b0;
+        else if (gate_sync[1] && !gate_sync[2]) started <= ~started;
+
     // ------------------------------------------------------------------------------
     // Reference domain search
     // ------------------------------------------------------------------------------
@@ -87,6 +96,8 @@ module manor_cal (
     logic [2:0]  bit_index;
     logic        zero_window;
     logic [11:0] captured;
+    logic [1:0]  started_sync;
+    logic        started_seen;
     logic [5:0]  kept_code;
     logic [5:0]  cleared_code;
     logic [17:0] kept_value;
@@ -150,6 +161,10 @@ module manor_cal (
     end
 
     always_ff @(posedge ref_clk or negedge ref_reset_n)
+        if (!ref_reset_n) started_sync <= 2'b00;
+        else              started_sync <= {started_sync[0], started};
+
+    always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
             state         <= SAMPLE;
             timer         <= '0;
@@ -158,6 +173,7 @@ module manor_cal (
             bit_index     <= 3'd5;
             zero_window   <= 1'b0;
             captured      <= '0;
+            started_seen  <= 1'b0;
             kept_code     <= '0;
             cleared_code  <= '0;
             kept_value    <= '0;
@@ -195,7 +211,8 @@ module manor_cal (
                 // The count is static here, more than three div64 periods after the gate fell
                 READ:
                     if (timer == READ_CYCLES - 8'd1) begin
-                        captured <= count;
+                        captured     <= started_sync[1] != started_seen ? count : 12'd0;
+                        started_seen <= started_sync[1];
                         state    <= DECIDE;
                     end
 

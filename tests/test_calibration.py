@@ -8,6 +8,8 @@ from manor import calibration
 from manor.tuning import tune_table
 
 LEVELS = (0.2, 0.55, 0.6, 0.65, 1.0)
+HELD_LEVELS = (0.2, 0.35, 0.6, 0.85, 1.0)
+TABLE_LEVELS = LEVELS + (0.35, 0.85)
 WORDS = (950, 990, 1036, 1060, 1140, 1180)
 
 
@@ -21,7 +23,7 @@ def bench_output(landings, times=None, end=True):
     lines = [f"calibration target {word} band {band} time_ns {time:.3f}"
              for word, band, time in zip(WORDS, landings, times)]
     lines += [f"model code {code} vt {level:.6f} frequency {linear_hz(code, level):.9e}"
-              for code in range(64) for level in LEVELS]
+              for code in range(64) for level in TABLE_LEVELS]
     if end:
         lines.append("end of table")
     lines.append("benches/cal_tb.sv:99: $finish called at 237737500000 (1fs)")
@@ -166,3 +168,23 @@ def test_simulator_errors():
     assert calibration.simulator_errors(log) == ["Error: unknown subckt: xcoil"]
     assert calibration.simulator_errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
     assert calibration.simulator_errors("Note: Simulation executed from .control section\n") == []
+
+
+def test_held_out_levels_are_judged():
+    # The held-out runs visit mid-rail +/- 0.25 V, and a miss there alone counts
+    found, table = calibration.read_testbench(bench_output(BEST))
+    rows = []
+    for code in calibration.HELD_OUT_CODES:
+        for level in HELD_LEVELS:
+            f = linear_hz(code, level) * (1.004 if (code, level) == (37, 0.35) else 1.0)
+            rows.append((code, level, f, 0.8))
+    rows += [(0, level, linear_hz(0, level), 0.8) for level in LEVELS]
+    result = calibration.figures(calibration.target_rows(found, table, 1.2), table, tune_table(rows), (0,))
+    assert result["model_error_pct"] == pytest.approx(0.4 / 1.004, rel=1e-3)
+
+
+def test_table_without_held_out_levels_fails():
+    text = "".join(line + "\n" for line in bench_output(BEST).splitlines()
+                   if " vt 0.350000 " not in line)
+    with pytest.raises(ValueError, match="7 levels"):
+        calibration.read_testbench(text)

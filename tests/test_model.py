@@ -116,9 +116,28 @@ def test_fit_missing_code_fails():
 
 
 def test_fit_missing_level_fails():
-    rows = [row for row in synthetic_rows(KNOWN, model.FIT_CODES) if not (row[0] == 4 and row[1] == 0.65)]
+    # The varactor code needs every tune level, the other fit codes mid-rail
+    rows = [row for row in synthetic_rows(KNOWN, model.FIT_CODES) if not (row[0] == 32 and row[1] == 0.65)]
+    with pytest.raises(ValueError, match="code 32 has levels"):
+        model.fit(tune_table(rows), 0.25e-9, 1.2)
+    rows = [row for row in synthetic_rows(KNOWN, model.FIT_CODES) if not (row[0] == 4 and row[1] == 0.6)]
     with pytest.raises(ValueError, match="code 4 has levels"):
         model.fit(tune_table(rows), 0.25e-9, 1.2)
+
+
+def test_fit_from_mid_rail_runs():
+    # Fit codes other than the varactor code read at mid-rail alone
+    rows = [row for row in synthetic_rows(KNOWN, model.FIT_CODES)
+            if row[0] in model.VARACTOR_CODES or row[1] == 0.6]
+    fitted = model.fit(tune_table(rows), 0.25e-9, 1.2)
+    for name in ("zero_code_f", "step_4_f", "rising_f", "varactor_1_f_v", "varactor_3_f_v3"):
+        assert fitted[name] == pytest.approx(KNOWN[name], rel=1e-6)
+
+
+def test_merge_windows_averages_one_level():
+    rows = [(4, 0.6, 10.0e9, 0.8), (4, 0.6, 10.2e9, 1.0), (4, 0.60001, 10.1e9, 0.9), (5, 0.6, 11.0e9, 0.7)]
+    merged = model.merge_windows(rows)
+    assert merged == [(4, 0.6, pytest.approx(10.1e9), pytest.approx(0.9)), (5, 0.6, 11.0e9, 0.7)]
 
 
 def test_fit_garbled_table_fails(cases):
@@ -196,3 +215,18 @@ def test_parameter_file_faults_in_model(tmp_path, change, message):
 def test_model_missing_file_fails(tmp_path):
     code, output = run_model(tmp_path, tmp_path / "absent.params")
     assert code != 0 and "cannot open" in output
+
+
+def test_varactor_held_outside_fine_range():
+    inside = model.frequency(KNOWN, 40, 0.2)
+    assert model.frequency(KNOWN, 40, 0.05) == inside
+    assert model.frequency(KNOWN, 40, 1.15) == model.frequency(KNOWN, 40, 1.0)
+    assert model.frequency(KNOWN, 40, 0.3) != inside
+
+
+def test_fit_of_a_turned_over_varactor_fails():
+    # c3 this large makes the slope change sign inside 0.2 V to 1.0 V
+    turned = KNOWN | {"varactor_3_f_v3": 200e-15}
+    table = tune_table(synthetic_rows(turned, model.FIT_CODES))
+    with pytest.raises(ValueError, match="does not fall"):
+        model.fit(table, 0.25e-9, 1.2)

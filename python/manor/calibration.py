@@ -5,13 +5,19 @@
 import math
 import re
 
+from manor.model import MARGIN_V
 from manor.tuning import LEVELS
 
 TARGETS_GHZ = (9.5, 9.9, 10.36, 10.6, 11.4, 11.8)
 HELD_OUT_CODES = (11, 37, 54)
 CODES = 64
-MARGIN_V = 0.2
 MIDDLE_CODE = 32
+
+# One held-out code visits mid-rail +/- 0.25 V in place of +/- 50 mV, levels
+# that the fit never reads, and the model's table holds both sets
+HELD_OUT_DELTA_V = 0.25
+LEVELS_CODE = 37
+MODEL_LEVELS = LEVELS + 2
 
 COLUMNS = ("target_ghz", "target_word", "landing_code", "best_code", "f_code32_ghz", "f_landing_ghz",
            "error_before_mhz", "error_after_mhz", "fine_low_ghz", "fine_high_ghz", "time_us")
@@ -58,7 +64,8 @@ def read_testbench(text):
     """({target word: (band, time_ns)}, {code: {vt: f_hz}}) from the testbench's output.
 
     Every target of TARGETS_GHZ must have finished exactly once, and the table
-    must hold every code at the five tune levels and end with its end line.
+    must hold every code at the seven levels of MODEL_LEVELS and end with its
+    end line.
     """
     landings, table, ended = {}, {}, False
     for line in map(str.strip, text.splitlines()):
@@ -84,8 +91,8 @@ def read_testbench(text):
         raise ValueError(f"targets {sorted(landings)} finished, expected {words}")
     if not ended:
         raise ValueError("the model table has no end line")
-    if sorted(table) != list(range(CODES)) or any(len(levels) != LEVELS for levels in table.values()):
-        raise ValueError(f"the model table must hold codes 0 to {CODES - 1} at {LEVELS} levels each")
+    if sorted(table) != list(range(CODES)) or any(len(levels) != MODEL_LEVELS for levels in table.values()):
+        raise ValueError(f"the model table must hold codes 0 to {CODES - 1} at {MODEL_LEVELS} levels each")
     values = [band for band, _ in landings.values()] + [time for _, time in landings.values()]
     values += [f for levels in table.values() for f in levels.values()]
     if not all(map(math.isfinite, values)) or min(f for levels in table.values() for f in levels.values()) <= 0:

@@ -13,7 +13,9 @@ from manor.tuning import LEVELS, frequency_at
 REFERENCE_HZ = 10e9
 BITS = 6
 FIT_CODES = (0, 1, 2, 4, 8, 16, 31, 32, 63)
+VARACTOR_CODES = (32,)
 STARTUP_S = 50e-9
+MARGIN_V = 0.2
 
 NAMES = ("inductance_h", "zero_code_f", *(f"step_{bit}_f" for bit in range(BITS)), "rising_f",
          "varactor_1_f_v", "varactor_2_f_v2", "varactor_3_f_v3", "supply_v", "startup_s")
@@ -40,7 +42,9 @@ def bank_capacitance(parameters, code):
 
 
 def varactor_capacitance(parameters, vt):
-    x = vt - parameters["supply_v"] / 2
+    """Varactor cubic about mid-rail, held at its end values outside the fitted 0.2 V to vdd - 0.2 V."""
+    reach = parameters["supply_v"] / 2 - MARGIN_V
+    x = min(max(vt - parameters["supply_v"] / 2, -reach), reach)
     return x * (parameters["varactor_1_f_v"] + x * (parameters["varactor_2_f_v2"] + x * parameters["varactor_3_f_v3"]))
 
 
@@ -58,12 +62,24 @@ def frequency(parameters, code, vt):
 # Fit
 # ------------------------------------------------------------------------------
 
-def _levels(table, code, mid):
+def merge_windows(rows):
+    """Rows of (code, vtune, f_hz, swing_v) with the windows of one code at one level averaged.
+
+    A mid-rail run reads its code in several windows at the same level.
+    """
+    groups = {}
+    for code, level, frequency_hz, swing in rows:
+        groups.setdefault((code, round(level, 4)), []).append((frequency_hz, swing))
+    return [(code, level, float(np.mean([f for f, _ in found])), float(np.mean([s for _, s in found])))
+            for (code, level), found in sorted(groups.items())]
+
+
+def _levels(table, code, mid, count):
     if code not in table:
         raise ValueError(f"code {code} is missing from the tune table")
     levels = sorted(table[code])
-    if len(levels) != LEVELS or round(mid, 4) not in levels:
-        raise ValueError(f"code {code} has levels {levels}, expected {LEVELS} about {mid:.4f} V")
+    if len(levels) < count or round(mid, 4) not in levels:
+        raise ValueError(f"code {code} has levels {levels}, expected {count} or more about {mid:.4f} V")
     return levels
 
 
@@ -74,15 +90,20 @@ def _solve(matrix, values, what):
     return solution
 
 
-def fit(table, inductance_h, supply_v, codes=FIT_CODES):
+def fit(table, inductance_h, supply_v, codes=FIT_CODES, varactor_codes=VARACTOR_CODES):
     """Model parameters from a tune table {code: {vtune: (f_hz, swing_v)}}.
 
     The bank and the rising term come from the codes at mid-rail, then the
-    varactor cubic from every level, each level taken against its own code's
-    mid-rail point so that the bank's residual stays out of the varactor.
+    varactor cubic from every level of the varactor codes, each level taken
+    against its own code's mid-rail point so that the bank's residual stays
+    out of the varactor.
     """
     mid = supply_v / 2
-    levels = {code: _levels(table, code, mid) for code in codes}
+    if not set(varactor_codes) <= set(codes):
+        raise ValueError(f"varactor codes {varactor_codes} are not all fit codes")
+    for code in codes:
+        _levels(table, code, mid, 1)
+    levels = {code: _levels(table, code, mid, LEVELS) for code in varactor_codes}
     scale = REFERENCE_HZ ** 2
 
     # Bank and rising term
@@ -94,7 +115,8 @@ def fit(table, inductance_h, supply_v, codes=FIT_CODES):
 
     # Varactor about mid-rail
     offsets, excess = [], []
-    for code, centre in zip(codes, middle):
+    for code in varactor_codes:
+        centre = frequency_at(table, code, mid)
         base = side_capacitance(centre, inductance_h) - rising * centre ** 2 / scale
         for level in levels[code]:
             f = frequency_at(table, code, level)
@@ -102,6 +124,15 @@ def fit(table, inductance_h, supply_v, codes=FIT_CODES):
             excess.append(side_capacitance(f, inductance_h) - rising * f ** 2 / scale - base)
     offsets = np.array(offsets)
     cubic = _solve(np.column_stack([offsets, offsets ** 2, offsets ** 3]), np.array(excess), "varactor fit")
+
+    # The slope must keep its sign over the fine range, or the model's tuning
+    # gain would turn over between the fitted levels
+    reach = mid - MARGIN_V
+    slopes = [cubic[0] + 2 * cubic[1] * x + 3 * cubic[2] * x * x for x in (-reach, 0.0, reach)]
+    if cubic[2] != 0 and abs(cubic[1] / (3 * cubic[2])) < reach:
+        slopes.append(cubic[0] - cubic[1] ** 2 / (3 * cubic[2]))
+    if max(slopes) >= 0:
+        raise ValueError("varactor fit: capacitance does not fall with vt over the fine range")
 
     parameters = {"inductance_h": inductance_h, "zero_code_f": zero}
     parameters |= {f"step_{bit}_f": steps[bit] for bit in range(BITS)}
