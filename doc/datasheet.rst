@@ -165,6 +165,13 @@ transistor corners) are run outside CI and recorded in doc/crossings.rst.
 4. Electrical characteristics
 -----------------------------
 
+The figures of sections 4 to 9 come from the CI run named in the README's
+section 2 (``bash .ci/run`` with an empty HOME on a clean clone of the commit
+"Logic start window synchronised into the reference domain, ...",
+2026-12-24), in which ``signoff run`` ended SIGNOFF PASS on every
+configuration. The varactor's C-V curves come from the separate run of the
+cell_varactor testbench that section 5.3 names.
+
 .. include:: datasheet/source.rst
 
 Each figure in the table below is the worst one at its corner over the runs
@@ -294,8 +301,11 @@ tank capacitance that rises with frequency, which a plain sum of bit weights
 misses (doc/failures.rst, note 46). The parameters are fitted at each
 corner to transistor runs made by the cal testbench. The bank and Cr come
 from codes 0, 1, 2, 4, 8, 16, 31, 32 and 63 at mid-rail, and the varactor
-cubic from code 32 at the five tune levels. The parameters are listed in the
-table below.
+cubic from code 32 at the five tune levels. The start-up delay startup_s
+is not fitted. It is the specification's start-up limit of 50 ns rather than
+the 11.7 ns that the startup row measured at slow, so the calibration time
+is that of the slowest start-up that the specification allows. The
+parameters are listed in the table below.
 
 .. csv-table::
    :file: datasheet/model.csv

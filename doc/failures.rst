@@ -607,5 +607,8 @@ averaged, and code 37 at mid-rail and 0.25 V either side. A corner takes
 about 1.8 min. The figures of the new bench are those of the CI run that
 the README names. The flow bench runs OpenROAD on one
 thread in place of four, so that it no longer takes cores from the
-whole-circuit runs it overlaps; it takes about 2.5 min.
+whole-circuit runs it overlaps; it takes about 2.5 min alone. The next
+clean-clone CI run took 1671 s: 1372 s of spec check, in which the cal
+bench used 5.2 min of ngspice CPU over three corners and the flow bench
+3.6 min, and 221 s of fault runs.
 

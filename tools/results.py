@@ -21,6 +21,10 @@ ROOT = Path(__file__).resolve().parents[1]
 SOURCES = {"configured": "extracted core", "layout": "extracted", "schematic": "schematic"}
 BENCH_SOURCES = {"cal": "model fitted on the extracted core", "logic": "RTL with the model",
                  "flow": "routed logic"}
+# The rows of the benches that simulate no corner (no_corners in
+# signoff/manor.toml), for which signoff's "where" column says typ.
+ROW_CORNERS = {"logic_bench": "none", "logic_reset": "none", "logic_route": "none",
+               "logic_setup": "worst of slow and fast", "logic_hold": "worst of slow and fast"}
 drawn_core = functools.cache(holds_drawn_core)
 
 
@@ -53,7 +57,8 @@ def main(signoff_folder, run_name):
                 source = BENCH_SOURCES[bench]
             elif worst["netlist"] == "schematic" and drawn_core(run / "spec" / bench):
                 source = "extracted core"
-            print(f"| {name} | {limit} | {float(worst['value']):.4g} {unit} | {worst['where']} | {source} | {run_name} |")
+            where = ROW_CORNERS.get(name, worst["where"])
+            print(f"| {name} | {limit} | {float(worst['value']):.4g} {unit} | {where} | {source} | {run_name} |")
 
 
 if __name__ == "__main__":
