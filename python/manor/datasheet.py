@@ -4,13 +4,13 @@
 
 import csv
 import json
-import math
 import re
 import tomllib
 from pathlib import Path
 
 import numpy as np
 
+from manor.files import number, read_text
 from manor.tuning import frequency_at, kvco, supply_from_levels, tune_table
 
 CORNERS = ("typ", "slow", "fast")
@@ -27,23 +27,6 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 # ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
-
-def read_text(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error.strerror})") from None
-
-
-def number(text, where):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{where}: '{text}' is not a number") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{where}: '{text}' is not finite")
-    return value
-
 
 def read_columns(path, columns, separator=","):
     """Rows of a table with exactly these columns, each a dict of floats."""

@@ -2,10 +2,11 @@
 # flow.py    Slack, violations and area from ORFS reports
 # ------------------------------------------------------------------------------
 
-import math
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
+
+from manor.files import number, read_text
 
 CORNERS = ("slow", "fast")
 
@@ -13,35 +14,18 @@ CORNERS = ("slow", "fast")
 NO_PATH_NS = 1.0e3
 
 
-def _read(path):
-    try:
-        return Path(path).read_text()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error})") from error
-
-
-def _number(text, path, name):
-    try:
-        value = float(text)
-    except ValueError as error:
-        raise ValueError(f"{path}: {name} '{text}' is not a number") from error
-    if not math.isfinite(value):
-        raise ValueError(f"{path}: {name} is {text}")
-    return value
-
-
 def read_corner(path):
     """{"corner", "setup_slack_ns", "hold_slack_ns"} from a 6_corner_NAME.rpt."""
     found = {}
-    for number, line in enumerate(_read(path).splitlines(), start=1):
+    for index, line in enumerate(read_text(path).splitlines(), start=1):
         tokens = line.split()
         if not tokens:
             continue
         if len(tokens) != 2 or tokens[0] not in ("corner", "setup_slack_ns", "hold_slack_ns"):
-            raise ValueError(f"{path}:{number}: unreadable line '{line}'")
+            raise ValueError(f"{path}:{index}: unreadable line '{line}'")
         if tokens[0] in found:
-            raise ValueError(f"{path}:{number}: {tokens[0]} given twice")
-        found[tokens[0]] = tokens[1] if tokens[0] == "corner" else _number(tokens[1], path, tokens[0])
+            raise ValueError(f"{path}:{index}: {tokens[0]} given twice")
+        found[tokens[0]] = tokens[1] if tokens[0] == "corner" else number(tokens[1], f"{path}: {tokens[0]}")
     for name in ("corner", "setup_slack_ns", "hold_slack_ns"):
         if name not in found:
             raise ValueError(f"{path}: no {name}")
@@ -63,18 +47,18 @@ def worst_slacks(reports):
 def route_drc_count(path):
     """Violations listed in the detailed router's DRC report (empty when clean)."""
     count = 0
-    for number, line in enumerate(_read(path).splitlines(), start=1):
+    for index, line in enumerate(read_text(path).splitlines(), start=1):
         if not line.strip() or line[0].isspace():
             continue
         if not line.startswith("violation type:"):
-            raise ValueError(f"{path}:{number}: unreadable line '{line}'")
+            raise ValueError(f"{path}:{index}: unreadable line '{line}'")
         count += 1
     return count
 
 
 def last_count(path, pattern):
     """The number in the last line of a log that matches pattern (one group)."""
-    matches = re.findall(pattern, _read(path), re.M)
+    matches = re.findall(pattern, read_text(path), re.M)
     if not matches:
         raise ValueError(f"{path}: no line matches '{pattern}'")
     return int(matches[-1])
@@ -99,7 +83,7 @@ def _categories(node, prefix=""):
 def klayout_drc(path):
     """(block items, chip density items) of a KLayout report database."""
     try:
-        root = ElementTree.fromstring(_read(path))
+        root = ElementTree.fromstring(read_text(path))
     except ElementTree.ParseError as error:
         raise ValueError(f"{path}: not a report database ({error})") from error
     categories, items = root.find("categories"), root.find("items")
@@ -120,13 +104,13 @@ def klayout_drc(path):
 
 def read_area(path):
     """Design area in um2 from 6_area.rpt."""
-    lines = [line for line in _read(path).splitlines() if line.strip()]
+    lines = [line for line in read_text(path).splitlines() if line.strip()]
     if len(lines) != 1:
         raise ValueError(f"{path}: expected one line, found {len(lines)}")
     tokens = lines[0].split()
     if len(tokens) != 2 or tokens[0] != "design_area_um2":
         raise ValueError(f"{path}: unreadable line '{lines[0]}'")
-    area = _number(tokens[1], path, "design_area_um2")
+    area = number(tokens[1], f"{path}: design_area_um2")
     if area <= 0:
         raise ValueError(f"{path}: design area {area:g} um2")
     return area

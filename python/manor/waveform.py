@@ -4,6 +4,8 @@
 
 import numpy as np
 
+from manor.files import read_text
+
 
 def read_wrdata(path):
     """Return the columns of an ngspice wrdata file as a 2-D array (rows are points).
@@ -14,11 +16,7 @@ def read_wrdata(path):
     `set wr_singlescale` the scale appears once, in the first column.
     Blank lines (ngspice puts them between sweep segments) are skipped.
     """
-    try:
-        with open(path) as handle:
-            lines = handle.read().splitlines()
-    except OSError as error:
-        raise ValueError(f"{path}: cannot read ({error})") from error
+    lines = read_text(path).splitlines()
 
     rows = []
     for number, line in enumerate(lines, start=1):
