@@ -114,9 +114,9 @@ def main():
         for row in targets:
             handle.write(",".join(f"{row[name]:.6g}" for name in calibration.COLUMNS) + "\n")
     with open(folder / "model_table.csv", "w") as handle:
-        handle.write("code,f_low_ghz,f_mid_ghz,f_high_ghz\n")
+        handle.write(",".join(calibration.MODEL_COLUMNS) + "\n")
+        levels = (model.MARGIN_V, supply / 2, supply - model.MARGIN_V)
         for code in sorted(table):
-            levels = (model.MARGIN_V, supply / 2, supply - model.MARGIN_V)
             handle.write(f"{code}," + ",".join(f"{calibration.model_at(table, code, level) / 1e9:.6f}"
                                                for level in levels) + "\n")
 

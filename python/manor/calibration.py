@@ -21,6 +21,8 @@ MODEL_LEVELS = LEVELS + 2
 
 COLUMNS = ("target_ghz", "target_word", "landing_code", "best_code", "f_code32_ghz", "f_landing_ghz",
            "error_before_mhz", "error_after_mhz", "fine_low_ghz", "fine_high_ghz", "time_us")
+# The model's frequency of every code at 0.2 V, mid-rail and vdd - 0.2 V (model_table.csv)
+MODEL_COLUMNS = ("code", "f_low_ghz", "f_mid_ghz", "f_high_ghz")
 
 SIMULATOR_ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|error:|Timestep too small|simulation\(s\) aborted|"
                              r"Unable to open input file|no such command")

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
+from manor.calibration import MODEL_COLUMNS
 from manor.files import number, read_text
 from manor.tuning import frequency_at, kvco, supply_from_levels, tune_table
 
@@ -18,7 +19,6 @@ DRAWN = ("vco_core", "varactor", "cap_array")
 
 VALUE_COLUMNS = ("row", "where", "value", "unit", "netlist")
 TUNE_COLUMNS = ("code", "vtune_v", "f_hz", "swing_v")
-MODEL_COLUMNS = ("code", "f_low_ghz", "f_mid_ghz", "f_high_ghz")
 CV_COLUMNS = ("vt_v", "c_p_ff", "c_n_ff")
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
