@@ -87,10 +87,17 @@ doc/layout/%.png: $(LAYOUT)/%.gds layout/picture.py
 test: deps rtl
 	$(PYTHON) -m pytest -q tests
 
+# The configurations are independent, so they run side by side: the three
+# analog ones take about a minute while signoff/manor.toml takes 25. -O prints
+# each one's output whole when it ends, and -k runs every one even if another
+# fails. signoff is not given this make's flags, which would reach the flow
+# bench's own make.
 check: test gmid layout rules
-	@status=0; for config in $(CONFIGS); do \
-	    echo "signoff run $$config"; \
-	    signoff run $$config || status=1; done; exit $$status
+	@$(MAKE) --no-print-directory -k -O -j$(words $(CONFIGS)) $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	@echo "signoff run signoff/$*.toml"
+	@env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/$*.toml
 
 # Datasheet plots and tables from a finished signoff run. signoff/varactor.toml
 # judges its row at fast only, so the C-V sweeps of typ and slow come from a

@@ -612,3 +612,10 @@ clean-clone CI run took 1671 s: 1372 s of spec check, in which the cal
 bench used 5.2 min of ngspice CPU over three corners and the flow bench
 3.6 min, and 221 s of fault runs.
 
+The run after it, of the same benches, took 1794 s, 6 s under the limit:
+its ngspice runs took 150.7 min of CPU in place of 140.0 and its spec check
+1493 s, so the same work on this machine varies by about 8 %. make check ran
+the four configurations one after another. It now runs them side by side,
+so the three analog configurations (48 s of items) run while
+signoff/manor.toml runs rather than after it.
+
