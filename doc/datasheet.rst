@@ -167,7 +167,7 @@ transistor corners) are run outside CI and recorded in doc/crossings.rst.
 
 The figures of sections 4 to 9 come from the CI run named in the README's
 section 2 (``bash .ci/run`` with an empty HOME on a clean clone of the commit
-"Logic start window synchronised into the reference domain, ...",
+"make check runs the four signoff configurations side by side, ...",
 2026-12-24), in which ``signoff run`` ended SIGNOFF PASS on every
 configuration. The varactor's C-V curves come from the separate run of the
 cell_varactor testbench that section 5.3 names.

@@ -618,4 +618,11 @@ its ngspice runs took 150.7 min of CPU in place of 140.0 and its spec check
 the four configurations one after another. It now runs them side by side,
 so the three analog configurations (48 s of items) run while
 signoff/manor.toml runs rather than after it.
+The CI run of that change took 1795 s, with 152.6 min of ngspice CPU and a
+spec check of 1549 s, so the slower machine ate the minute gained. The
+margin stays thin. The spec check's length is set by the locked order of
+the rows: about 100 min of CPU of the benches ahead of the whole-circuit
+rows (tune, tune_top, steps, noise, startup and power) fill the 8 cores for
+12 to 13 min before the three whole-circuit runs of 12 to 14 min start. A
+cut of either part is the next step if a CI run goes over the limit.
 
