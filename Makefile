@@ -8,6 +8,8 @@ PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL     := rtl/manor_cal_cosim.sv rtl/manor_cal.sv
 VVP     := $(BUILD)/rtl/manor_cal.vvp
+AMP_RTL := rtl/manor_amp_cosim.sv rtl/manor_amp.sv
+AMP_VVP := $(BUILD)/rtl/manor_amp.vvp
 
 # post scripts call python3, which must be the venv's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -46,11 +48,16 @@ $(VENV)/.done: requirements.txt pyproject.toml
 gmid: deps
 	$(PYTHON) tools/gmid/tables.py
 
-rtl: $(VVP)
+rtl: $(VVP) $(AMP_VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -s manor_cal_cosim -o $@ $(RTL)
+
+# manor_amp alone, for the amplitude bench
+$(AMP_VVP): $(AMP_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -s manor_amp_cosim -o $@ $(AMP_RTL)
 
 # ------------------------------------------------------------------------------
 # Layout: drawn core, its own extractions and cell pictures
