@@ -40,14 +40,28 @@ rband3    b3 band3 100
 rband4    b4 band4 100
 rband5    b5 band5 100
 
-xdut vdd 0 ibias vtune en park band0 band1 band2 band3 band4 band5 carp carn div64 manor_analog
+* tail DAC code, 16 unless a row sets another
+.param amp=16
+vamp0     a0 0 {vdd*(floor(amp/1)  - 2*floor(amp/2))}
+vamp1     a1 0 {vdd*(floor(amp/2)  - 2*floor(amp/4))}
+vamp2     a2 0 {vdd*(floor(amp/4)  - 2*floor(amp/8))}
+vamp3     a3 0 {vdd*(floor(amp/8)  - 2*floor(amp/16))}
+vamp4     a4 0 {vdd*(floor(amp/16) - 2*floor(amp/32))}
+ramp0     a0 amp0 100
+ramp1     a1 amp1 100
+ramp2     a2 amp2 100
+ramp3     a3 amp3 100
+ramp4     a4 amp4 100
+
+xdut vdd 0 ibias vtune en park band0 band1 band2 band3 band4 band5 amp0 amp1 amp2 amp3 amp4
++ carp carn div64 manor_analog
 
 * ------------------------------------------------------------------------------
 * Loads
 * ------------------------------------------------------------------------------
 
 iload     vdd_load ibias_load 100u
-xloadbias ibias_load vdd_load tail_load buf_load div_load vdd_load 0 bias
+xloadbias ibias_load vdd_load 0 0 0 0 0 tail_load buf_load div_load det_load vdd_load 0 bias
 xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
 cdiv64    div64 0 10f
 

@@ -2,10 +2,26 @@
 * vco.inc    Bias, tank, core and carrier load for VCO testbenches
 * ------------------------------------------------------------------------------
 
-* The testbench drives vdd, ibias, en, park, vtune and band0 to band5.
+* The testbench drives vdd, ibias, en, park, vtune and band0 to band5. The
+* tail DAC's lines are driven here from .param amp, which a bench or a row's
+* at may set (16 is the tail current with amp_en low).
+
+.param amp=16
+
+* Tail DAC code
+vamp0   amp0_in 0 {vdd*(floor(amp/1)  - 2*floor(amp/2))}
+vamp1   amp1_in 0 {vdd*(floor(amp/2)  - 2*floor(amp/4))}
+vamp2   amp2_in 0 {vdd*(floor(amp/4)  - 2*floor(amp/8))}
+vamp3   amp3_in 0 {vdd*(floor(amp/8)  - 2*floor(amp/16))}
+vamp4   amp4_in 0 {vdd*(floor(amp/16) - 2*floor(amp/32))}
+ramp0   amp0_in amp0 50
+ramp1   amp1_in amp1 50
+ramp2   amp2_in amp2 50
+ramp3   amp3_in amp3 50
+ramp4   amp4_in amp4 50
 
 * Bias and tank
-xbias   ibias en ntail nbuf ndiv vdd 0                                bias
+xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd 0  bias
 xcoil   outp outn vdd                                                 coil
 xcore   outp outn ntail 0                                             vco_core
 xarray  outp outn xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5 0   cap_array

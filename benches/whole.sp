@@ -79,7 +79,7 @@ xdut vdd 0 ibias vtune ref en test
 
 * next divider on the carrier, with a bias of its own
 iload     vdd_load ibias_load 100u
-xloadbias ibias_load vdd_load tail_load buf_load div_load vdd_load 0 bias
+xloadbias ibias_load vdd_load 0 0 0 0 0 tail_load buf_load div_load det_load vdd_load 0 bias
 xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
 
 * logic inputs and wiring on the digital outputs

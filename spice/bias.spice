@@ -2,7 +2,7 @@
 * bias.spice    Mirror lines for tail, buffer and dividers
 * ------------------------------------------------------------------------------
 
-.subckt bias ibias en ntail nbuf ndiv vdd vss
+.subckt bias ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd vss
 
 * Enable inverter
 XI1N  enb   en    vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -21,11 +21,48 @@ XP0   pref  pref  vdd   vdd  sg13_lv_pmos  w=20u  l=1u     ng=8   ad=3.8p   as=4
 XP9   pref  en    vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * Line sources
-* ntail carries 400 uA into a diode of eight tail fingers, because the
-* diode's area sets most of the tail's mismatch. nbuf and ndiv stay at 50 uA.
-XP1   ntail pref  vdd   vdd  sg13_lv_pmos  w=80u  l=1u     ng=32  ad=15.2p  as=15.95p  pd=92.16u  ps=97.76u
+* nbuf and ndiv stay at 50 uA. ndet feeds the amplitude detector and
+* comparator.
 XP2   nbuf  pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XP3   ndiv  pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XP4   ndet  pref  vdd   vdd  sg13_lv_pmos  w=5u   l=1u     ng=2   ad=0.95p  as=1.7p    pd=5.76u   ps=11.36u
+
+* ------------------------------------------------------------------------------
+* Tail line DAC
+* ------------------------------------------------------------------------------
+
+* ntail takes a fixed part of 16 fingers and binary groups of 1 to 16
+* fingers, 12.5 uA each (the reference diode's own 2.5 um by 1 um), into a
+* diode of eight tail fingers, because the diode's area sets most of the
+* tail's mismatch. amp = 16 gives 32 fingers, 400 uA as before the DAC.
+* Each group reaches ntail through a PMOS switch of 4 um a finger. Its gate
+* sees only the ntail level, so at slow 1 um a finger dropped about 0.13 V
+* and cut the tail current by 2.5 %. The fixed part has an always-on copy, so
+* every source sees the same drain voltage.
+XPF   dacf  pref  vdd   vdd  sg13_lv_pmos  w=40u  l=1u     ng=16  ad=7.6p   as=8.35p   pd=46.08u  ps=51.68u
+XSF   ntail vss   dacf  vdd  sg13_lv_pmos  w=64u  l=0.13u  ng=16  ad=12.16p as=13.36p  pd=70.08u  ps=78.68u
+XPA0  daca0 pref  vdd   vdd  sg13_lv_pmos  w=2.5u l=1u     ng=1   ad=0.85p  as=0.85p   pd=5.68u   ps=5.68u
+XSA0  ntail ampb0 daca0 vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=1   ad=1.36p  as=1.36p   pd=8.68u   ps=8.68u
+XPA1  daca1 pref  vdd   vdd  sg13_lv_pmos  w=5u   l=1u     ng=2   ad=0.95p  as=1.7p    pd=5.76u   ps=11.36u
+XSA1  ntail ampb1 daca1 vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=2   ad=1.52p  as=2.72p   pd=8.76u   ps=17.36u
+XPA2  daca2 pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XSA2  ntail ampb2 daca2 vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=4   ad=3.04p  as=4.24p   pd=17.52u  ps=26.12u
+XPA3  daca3 pref  vdd   vdd  sg13_lv_pmos  w=20u  l=1u     ng=8   ad=3.8p   as=4.55p   pd=23.04u  ps=28.64u
+XSA3  ntail ampb3 daca3 vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=8   ad=6.08p  as=7.28p   pd=35.04u  ps=43.64u
+XPA4  daca4 pref  vdd   vdd  sg13_lv_pmos  w=40u  l=1u     ng=16  ad=7.6p   as=8.35p   pd=46.08u  ps=51.68u
+XSA4  ntail ampb4 daca4 vdd  sg13_lv_pmos  w=64u  l=0.13u  ng=16  ad=12.16p as=13.36p  pd=70.08u  ps=78.68u
+
+* Switch drive, a switch is on while its bit is high
+XAN0  ampb0 amp0  vss   vss  sg13_lv_nmos  w=0.5u l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XAP0  ampb0 amp0  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XAN1  ampb1 amp1  vss   vss  sg13_lv_nmos  w=0.5u l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XAP1  ampb1 amp1  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XAN2  ampb2 amp2  vss   vss  sg13_lv_nmos  w=0.5u l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XAP2  ampb2 amp2  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XAN3  ampb3 amp3  vss   vss  sg13_lv_nmos  w=0.5u l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XAP3  ampb3 amp3  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XAN4  ampb4 amp4  vss   vss  sg13_lv_nmos  w=0.5u l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
+XAP4  ampb4 amp4  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * Line diodes, 20 uA/um
 * XN3 has the tail's own fingers (2.5 um by 1 um), so the ratio is the
@@ -33,9 +70,11 @@ XP3   ndiv  pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2
 XN3   ntail ntail vss   vss  sg13_lv_nmos  w=20u  l=1u     ng=8   ad=3.8p   as=4.55p   pd=23.04u  ps=28.64u
 XN4   nbuf  nbuf  vss   vss  sg13_lv_nmos  w=2.5u l=0.5u   ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u
 XN5   ndiv  ndiv  vss   vss  sg13_lv_nmos  w=2.5u l=0.5u   ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u
+XN9   ndet  ndet  vss   vss  sg13_lv_nmos  w=1.25u l=0.5u  ad=0.425p as=0.425p pd=3.18u  ps=3.18u
 
 * Line clamps while disabled
 XN6   ntail enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XN7   nbuf  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XN8   ndiv  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XN10  ndet  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 .ends bias

@@ -9,10 +9,10 @@
 * ------------------------------------------------------------------------------
 
 .subckt manor_analog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5
-+ carp carn div64
++ amp0 amp1 amp2 amp3 amp4 carp carn div64
 
 * bias
-xbias   ibias en ntail nbuf ndiv vdd vss                           bias
+xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd vss  bias
 
 * tank and pair
 xcoil   outp outn vdd                                               coil
@@ -48,8 +48,9 @@ xtspc4  div32 div64 vdd vss                                         tspc_div2
 + target0 target1 target2 target3 target4 target5 target6 target7 target8 target9 target10
 + carp carn div64 band0 band1 band2 band3 band4 band5 done
 
-xanalog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5 carp carn div64
-+       manor_analog
+* The amplitude logic is not in place yet, so the tail DAC is tied to amp = 16
+xanalog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5
++       vss vss vss vss vdd carp carn div64 manor_analog
 
 * gate is a verification output of the cosimulated logic
 xcal    ref en test target0 target1 target2 target3 target4 target5 target6 target7
