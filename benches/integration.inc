@@ -2,11 +2,12 @@
 * integration.inc    Integration method and step of frequency benches
 * ------------------------------------------------------------------------------
 
-* Trapezoidal reads 12 GHz theta^2/12 low, 0.19 % at 2 ps, and the post
-* scripts map that back (manor.frequency.trapezoidal_frequency). At code 63,
-* ff, 1.08 V and 85 C, the mapped figures at 1.0, 1.4 and 2 ps lie within
-* 0.003 % of a 0.35 ps run, and reltol 1e-3 moves them by under 0.001 %
-* against 1e-4. 2 ps with reltol 1e-3 takes 35 % less run time than 1.4 ps
-* with 1e-4 (doc/failures.rst, note 45).
+* Trapezoidal reads 12 GHz theta^2/12 low, 0.76 % at 4 ps, and the post
+* scripts map that back (manor.frequency.trapezoidal_frequency). At codes 62
+* and 63, ff, 1.08 V and 85 C (12.16 GHz), the mapped readings at 4 ps lie
+* 0.015 % and at 2 ps 0.003 % below a 1 ps run, with KVCO, fine range and
+* swing within 0.1 %. At typ, codes 0 to 63, 4 ps moves mid-rail frequencies
+* by at most 0.018 %, KVCO by 0.6 % and the fine range by 0.44 % against 2 ps,
+* and takes about 45 % less run time (doc/failures.rst, notes 45 and 83).
 .options method=trap reltol=1e-3
-.csparam freq_step=2e-12
+.csparam freq_step=4e-12
