@@ -626,3 +626,18 @@ rows (tune, tune_top, steps, noise, startup and power) fill the 8 cores for
 12 to 13 min before the three whole-circuit runs of 12 to 14 min start. A
 cut of either part is the next step if a CI run goes over the limit.
 
+
+53. CI time before the amplitude mode
+-------------------------------------
+
+The clean-clone CI runs of the whole specification took 1625 to 1795 s on
+8 cores with about 153 min of ngspice CPU, of which the tune bench took
+63.5 min over three corners. The amplitude mode adds its own benches, so
+the frequency benches were cut first. Their step of 2 ps was set when the
+trapezoidal warping was not yet mapped out (note 45). With the mapping, a
+4 ps step reads codes 62 and 63 at ff, 1.08 V, 85 C (12.16 GHz) 0.015 %
+below a 1 ps run, against 0.003 % at 2 ps, with KVCO, fine range and swing
+within 0.1 %. At typ, over codes 0 to 63, it moves the mid-rail frequencies
+by at most 0.018 %, KVCO by 0.6 % and the fine range by 0.44 % against
+2 ps, and it takes about 45 % less run time. benches/integration.inc now
+sets 4 ps.
