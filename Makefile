@@ -6,8 +6,8 @@ BUILD   := build
 VENV    := $(BUILD)/venv
 PYTHON  := $(VENV)/bin/python
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL     := rtl/manor_cal_cosim.sv rtl/manor_cal.sv
-VVP     := $(BUILD)/rtl/manor_cal.vvp
+RTL     := rtl/manor_logic_cosim.sv rtl/manor_logic.sv rtl/manor_cal.sv rtl/manor_amp.sv
+VVP     := $(BUILD)/rtl/manor_logic.vvp
 AMP_RTL := rtl/manor_amp_cosim.sv rtl/manor_amp.sv
 AMP_VVP := $(BUILD)/rtl/manor_amp.vvp
 
@@ -52,7 +52,7 @@ rtl: $(VVP) $(AMP_VVP)
 
 $(VVP): $(RTL)
 	mkdir -p $(dir $@)
-	iverilog -g2012 -Wall -s manor_cal_cosim -o $@ $(RTL)
+	iverilog -g2012 -Wall -s manor_logic_cosim -o $@ $(RTL)
 
 # manor_amp alone, for the amplitude bench
 $(AMP_VVP): $(AMP_RTL)

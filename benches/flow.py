@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# flow.py    OpenROAD flow of manor_cal and its figures
+# flow.py    OpenROAD flow of manor_logic and its figures
 # ------------------------------------------------------------------------------
 
 import os
@@ -32,8 +32,8 @@ def main():
     if run.returncode != 0:
         sys.exit(f"flow stopped with exit code {run.returncode}, see {folder / 'flow.log'}")
 
-    figures = flow_figures(work / "reports" / "ihp-sg13g2" / "manor_cal" / "base",
-                           work / "logs" / "ihp-sg13g2" / "manor_cal" / "base")
+    figures = flow_figures(work / "reports" / "ihp-sg13g2" / "manor_logic" / "base",
+                           work / "logs" / "ihp-sg13g2" / "manor_logic" / "base")
     print("# chip_density_rules are the kit's global and 800 um window density rules, "
           "judged on the filled chip and not counted in violations")
     for name, value in figures.items():

@@ -11,11 +11,11 @@ from manor.logic import compiler_complaints, failure_count
 
 ROOT = Path(__file__).resolve().parent.parent
 
+LOGIC = [ROOT / "rtl" / name for name in ("manor_logic.sv", "manor_cal.sv", "manor_amp.sv")]
+
 BENCHES = {
-    "logic_tb": ([ROOT / "rtl" / "manor_cal.sv", ROOT / "model" / "manor_vco.sv",
-                  ROOT / "benches" / "logic_tb.sv"], "failures"),
-    "reset_tb": ([ROOT / "rtl" / "manor_cal.sv", ROOT / "benches" / "reset_tb.sv"],
-                 "unknown_outputs"),
+    "logic_tb": ([*LOGIC, ROOT / "model" / "manor_vco.sv", ROOT / "benches" / "logic_tb.sv"], "failures"),
+    "reset_tb": ([*LOGIC, ROOT / "benches" / "reset_tb.sv"], "unknown_outputs"),
 }
 
 

@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// logic_tb.sv    Band search against the real-number VCO model
+// logic_tb.sv    Band and amplitude searches against the VCO model
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1fs
@@ -16,41 +16,34 @@ module logic_tb;
     logic        ref_clk = 1'b0;
     logic        en      = 1'b0;
     logic        test    = 1'b0;
+    logic        amp_en  = 1'b0;
     logic [10:0] target  = 11'd0;
     logic        stop_low  = 1'b0;
     logic        stop_high = 1'b0;
     real         vtune   = PARKED;
 
     logic        vco_div64;
+    logic        comparator;
     real         carrier_hz;
+    real         swing;
     logic        div64;
+    logic        above;
     logic [5:0]  band;
+    logic [4:0]  amp;
     logic        park;
     logic        done;
     logic        gate;
 
+    // The comparator can be held high or low in place of the model's
+    logic        stuck = 1'b0;
+    logic        stuck_level = 1'b0;
+
     assign div64 = stop_high ? 1'b1 : (stop_low ? 1'b0 : vco_div64);
+    assign above = stuck ? stuck_level : comparator;
 
-    manor_vco vco (
-        .en         (en),
-        .park       (park),
-        .band       (band),
-        .vtune      (vtune),
-        .div64      (vco_div64),
-        .carrier_hz (carrier_hz)
-    );
+    manor_vco vco (.*, .div64 (vco_div64), .above (comparator));
 
-    manor_cal dut (
-        .ref_clk (ref_clk),
-        .en      (en),
-        .test    (test),
-        .target  (target),
-        .div64   (div64),
-        .band    (band),
-        .park    (park),
-        .done    (done),
-        .gate    (gate)
-    );
+    manor_logic dut (.*);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
@@ -72,7 +65,21 @@ module logic_tb;
     // ------------------------------------------------------------------------------
 
     function automatic real counts_at(input int code);
-        return vco.frequency(6'(code), PARKED) / COUNT_HZ;
+        return vco.frequency(6'(code), PARKED, 5'd16) / COUNT_HZ;
+    endfunction
+
+    // Comparator reading of a code at a band, the model's or the stuck level
+    function automatic logic reads_above(input int code, input int amplitude);
+        if (stuck) return stuck_level;
+        return vco.tank_swing(6'(code), 5'(amplitude)) > vco.target_swing;
+    endfunction
+
+    // Lowest code from 1 up that reads above, else the top code. Code 0 is
+    // never tried by the search.
+    function automatic int landing_code(input int code);
+        for (int amplitude = 1; amplitude < 32; amplitude++)
+            if (reads_above(code, amplitude)) return amplitude;
+        return 31;
     endfunction
 
     function automatic real distance(input int code, input int goal);
@@ -102,19 +109,32 @@ module logic_tb;
     logic window_stopped [MAX_WINDOWS];
     logic window_read    [MAX_WINDOWS];
     int   window_count   [MAX_WINDOWS];
+    int   window_amp     [MAX_WINDOWS];
     real  en_time;
     real  done_time;
 
+    int   tried          [5];
+    logic sampled        [5];
+    int   decided        [5];
+    real  decided_at     [5];
+    int   decisions;
+    real  amp_start_time;
+    real  amp_done_time;
+
     always @(posedge en) begin
-        windows   = 0;
-        en_time   = $realtime;
-        done_time = -1.0;
+        windows        = 0;
+        en_time        = $realtime;
+        done_time      = -1.0;
+        amp_start_time = -1.0;
+        amp_done_time  = -1.0;
+        decisions      = 0;
     end
 
     always @(posedge gate)
         if (en) begin
             if (windows < MAX_WINDOWS) begin
                 window_code[windows]    = band;
+                window_amp[windows]     = amp;
                 window_open[windows]    = $realtime;
                 window_close[windows]   = -1.0;
                 window_carrier[windows] = carrier_hz;
@@ -133,7 +153,7 @@ module logic_tb;
             repeat (2) @(posedge ref_clk);
             #1;
             if (en) begin
-                window_count[index] = dut.captured;
+                window_count[index] = dut.calibration.captured;
                 window_read[index]  = 1'b1;
             end
         end
@@ -141,6 +161,31 @@ module logic_tb;
 
     always @(posedge done)
         done_time = $realtime;
+
+    // ------------------------------------------------------------------------------
+    // Amplitude monitor
+    // ------------------------------------------------------------------------------
+
+    // manor_amp leaves IDLE at the first edge after amp_start, registers the
+    // comparator at the fourth edge after each code and decides at the fifth
+    always @(posedge dut.amp_start)
+        if (en) begin : amplitude_monitor
+            amp_start_time = $realtime;
+            @(posedge ref_clk);
+            for (int decision = 0; decision < 5; decision++) begin
+                tried[decision] = amp;
+                repeat (4) @(posedge ref_clk);
+                sampled[decision] = above;
+                @(posedge ref_clk);
+                decided_at[decision] = $realtime;
+                #1;
+                decided[decision] = amp;
+                decisions++;
+            end
+        end
+
+    always @(posedge dut.amp_done)
+        if (en) amp_done_time = $realtime;
 
     // ------------------------------------------------------------------------------
     // Logic's rules on the counts read
@@ -200,15 +245,18 @@ module logic_tb;
 
     task automatic disable_logic();
         en = 1'b0;
+        disable amplitude_monitor;
         #1;
-        check(band == 6'd32 && park && !done && !gate,
-              $sformatf("reset state band=%0d park=%b done=%b gate=%b", band, park, done, gate));
+        check(band == 6'd32 && amp == 5'd16 && park && !done && !gate && !dut.amp_done,
+              $sformatf("reset state band=%0d amp=%0d park=%b done=%b gate=%b amp_done=%b", band, amp, park,
+                        done, gate, dut.amp_done));
     endtask
 
-    task automatic start(input int goal, input logic mode);
+    task automatic start(input int goal, input logic mode, input logic amplitude = 1'b0);
         disable_logic();
         target = goal[10:0];
         test   = mode;
+        amp_en = amplitude;
         #(3.0 * REF_PERIOD + 7.3);
         en = 1'b1;
     endtask
@@ -227,13 +275,16 @@ module logic_tb;
     task automatic judge(input int goal, input logic mode, input logic live, input string name);
         real span, ideal, limit;
         int  best;
+        logic amplitude;
 
         runs++;
+        amplitude = dut.calibration.amp_mode;
         span = REF_PERIOD * (mode ? 4 : 256);
         check(windows <= MAX_WINDOWS, $sformatf("%s: %0d windows", name, windows));
 
         for (int i = 0; i < windows && i < MAX_WINDOWS; i++) begin
             check(window_read[i], $sformatf("%s: window %0d was never read", name, i));
+            check(window_amp[i] == 16, $sformatf("%s: window %0d at amp %0d", name, i, window_amp[i]));
             check(window_close[i] - window_open[i] == span,
                   $sformatf("%s: window %0d lasted %0.3f ns", name, i, window_close[i] - window_open[i]));
             if (window_stopped[i]) begin
@@ -241,7 +292,7 @@ module logic_tb;
                       $sformatf("%s: window %0d with div64 stopped read %0d, not 0", name, i,
                                 window_count[i]));
             end else begin
-                check(window_carrier[i] == vco.frequency(6'(window_code[i]), PARKED),
+                check(window_carrier[i] == vco.frequency(6'(window_code[i]), PARKED, 5'd16),
                       $sformatf("%s: window %0d carrier %0.6e Hz, not the parked model", name, i,
                                 window_carrier[i]));
                 ideal = window_carrier[i] * span * 1.0e-9 / 64.0;
@@ -265,6 +316,11 @@ module logic_tb;
         limit = mode ? 4.0 : 50.0;
         check(done_time >= 0.0 && (done_time - en_time) / 1000.0 <= limit,
               $sformatf("%s: calibration took %0.3f us", name, (done_time - en_time) / 1000.0));
+        if (amplitude)
+            judge_amplitude(name);
+        else
+            check(amp == 16 && decisions == 0 && amp_start_time < 0.0 && !dut.amp_done,
+                  $sformatf("%s: amp=%0d with amp_en low", name, amp));
 
         // Each of the two counts compared at the end can be one count off (64 in
         // test mode), so the landing code may miss the best by just under two.
@@ -280,15 +336,56 @@ module logic_tb;
                       $sformatf("%s: code %0d, best code %0d", name, band, best));
         end
 
-        repeat (20) @(posedge ref_clk);
-        check(band == expected_final && done && !park, $sformatf("%s: result did not hold", name));
+        begin : hold
+            int landed;
+            landed = amp;
+            repeat (20) @(posedge ref_clk);
+            check(band == expected_final && amp == landed && done && !park,
+                  $sformatf("%s: result did not hold", name));
+        end
 
-        $display("%-30s target %4d test %b  windows %0d  final %2d  best %2d  %7.3f us", name, goal,
-                 mode, windows, band, best, (done_time - en_time) / 1000.0);
+        $display("%-30s target %4d test %b amp_en %b  windows %0d  final %2d  best %2d  amp %2d  %7.3f us",
+                 name, goal, mode, amplitude, windows, band, best, amp, (done_time - en_time) / 1000.0);
     endtask
 
-    task automatic run_case(input int goal, input logic mode, input string name);
-        start(goal, mode);
+    // Each decision against the model's swing and target at the final band,
+    // the landing code, done one cycle after amp_done, and the search's time
+    task automatic judge_amplitude(input string name);
+        int code;
+        check(decisions == 5, $sformatf("%s: %0d amplitude decisions", name, decisions));
+        code = 16;
+        for (int decision = 0; decision < 5 && decision < decisions; decision++) begin
+            int   bit_index;
+            logic reading;
+            bit_index = 4 - decision;
+            reading   = reads_above(band, code);
+            check(tried[decision] == code, $sformatf("%s: decision %0d at amp %0d, the rules give %0d", name,
+                                                     decision, tried[decision], code));
+            check(sampled[decision] === reading,
+                  $sformatf("%s: decision %0d at amp %0d read above=%b, swing %0.4f V against %0.4f V", name,
+                            decision, code, sampled[decision], vco.tank_swing(band, 5'(code)),
+                            vco.target_swing));
+            if (reading) code &= ~(1 << bit_index);
+            if (bit_index > 0) code |= 1 << (bit_index - 1);
+            else               code = (code == 31) ? 31 : code + 1;
+            check(decided[decision] == code, $sformatf("%s: decision %0d gave amp %0d, the rules give %0d", name,
+                                                       decision, decided[decision], code));
+            if (decision > 0)
+                check(decided_at[decision] - decided_at[decision - 1] == 5.0 * REF_PERIOD,
+                      $sformatf("%s: decision %0d came %0.1f ns after the one before", name, decision,
+                                decided_at[decision] - decided_at[decision - 1]));
+        end
+        check(amp == code && amp == landing_code(band),
+              $sformatf("%s: landed on amp %0d, the rules give %0d, the model's lowest code above is %0d", name,
+                        amp, code, landing_code(band)));
+        check(amp_done_time > amp_start_time && done_time - amp_done_time == REF_PERIOD,
+              $sformatf("%s: done %0.1f ns after amp_done", name, done_time - amp_done_time));
+        check(amp_done_time - amp_start_time <= 27.0 * REF_PERIOD,
+              $sformatf("%s: amplitude search took %0.1f ns", name, amp_done_time - amp_start_time));
+    endtask
+
+    task automatic run_case(input int goal, input logic mode, input string name, input logic amplitude = 1'b0);
+        start(goal, mode, amplitude);
         wait_done(mode, name);
         judge(goal, mode, 1'b1, name);
     endtask
@@ -346,7 +443,7 @@ module logic_tb;
         start(1180, 1'b0);
         wait (windows == 3);
         #(REF_PERIOD * 100);
-        check(gate && dut.count > 0, "counter idle inside the third window");
+        check(gate && dut.calibration.count > 0, "counter idle inside the third window");
         disable_logic();
         #200;
         target = 11'd990;
@@ -402,6 +499,63 @@ module logic_tb;
         stop_low = 1'b0;
 
         run_case(1000, 1'b0, "normal after div64 returns");
+
+        // Amplitude mode at the targets of the specification, the band's ends
+        // and across the band
+        foreach (spec_targets[i])
+            run_case(spec_targets[i], 1'b0, $sformatf("amplitude %0d", spec_targets[i]), 1'b1);
+        run_case(0, 1'b0, "amplitude target 0", 1'b1);
+        run_case(2047, 1'b0, "amplitude target 2047", 1'b1);
+        for (goal = bottom - 20; goal <= top + 20; goal += 37)
+            run_case(goal, 1'b1, $sformatf("amplitude test sweep %0d", goal), 1'b1);
+
+        // amp_en changed between runs, the same target each time
+        for (int i = 0; i < 4; i++)
+            run_case(1060, 1'b0, $sformatf("amp_en %0d between runs", i % 2), i % 2);
+
+        // amp_en changed after it was sampled
+        start(1140, 1'b1, 1'b1);
+        wait (windows == 1);
+        amp_en = 1'b0;
+        wait_done(1'b1, "amp_en dropped mid-search");
+        judge(1140, 1'b1, 1'b1, "amp_en dropped mid-search");
+        start(1140, 1'b1, 1'b0);
+        wait (windows == 1);
+        amp_en = 1'b1;
+        wait_done(1'b1, "amp_en raised mid-search");
+        judge(1140, 1'b1, 1'b1, "amp_en raised mid-search");
+
+        // en dropped in the middle of an amplitude search, then a search in
+        // each mode
+        start(1180, 1'b1, 1'b1);
+        wait (decisions == 2);
+        #(REF_PERIOD * 2);
+        check(!done && park && amp != 16, "amplitude search not under way when en dropped");
+        disable_logic();
+        #100;
+        target = 11'd950;
+        en = 1'b1;
+        wait_done(1'b1, "amplitude restart after en drop");
+        judge(950, 1'b1, 1'b1, "amplitude restart after en drop");
+        start(990, 1'b1, 1'b1);
+        wait (decisions == 4);
+        #3;
+        disable_logic();
+        amp_en = 1'b0;
+        #100;
+        en = 1'b1;
+        wait_done(1'b1, "amp_en low after en drop");
+        judge(990, 1'b1, 1'b1, "amp_en low after en drop");
+
+        // Comparator held high lands on code 1, held low on the top code
+        stuck = 1'b1;
+        stuck_level = 1'b1;
+        run_case(1060, 1'b1, "comparator held high", 1'b1);
+        check(amp == 5'd1, $sformatf("comparator held high landed on %0d", amp));
+        stuck_level = 1'b0;
+        run_case(1060, 1'b1, "comparator held low", 1'b1);
+        check(amp == 5'd31, $sformatf("comparator held low landed on %0d", amp));
+        stuck = 1'b0;
 
         $display("runs = %0d", runs);
         $display("checks = %0d", checks);

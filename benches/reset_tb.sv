@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// reset_tb.sv    Unknown outputs of manor_cal around reset
+// reset_tb.sv    Unknown outputs of manor_logic around reset
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1ps
@@ -13,25 +13,18 @@ module reset_tb;
     logic        en = 1'b0;
     logic        ref_clk = 1'b0;
     logic        test;
+    logic        amp_en;
     logic [10:0] target;
     logic        div64 = 1'b0;
     logic        div64_running = 1'b0;
+    logic        above;
     logic [5:0]  band;
+    logic [4:0]  amp;
     logic        park;
     logic        done;
     logic        gate;
 
-    manor_cal dut (
-        .ref_clk (ref_clk),
-        .en      (en),
-        .test    (test),
-        .target  (target),
-        .div64   (div64),
-        .band    (band),
-        .park    (park),
-        .done    (done),
-        .gate    (gate)
-    );
+    manor_logic dut (.*);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
@@ -41,24 +34,27 @@ module reset_tb;
     // Monitor
     // ------------------------------------------------------------------------------
 
-    // Each output bit is counted once, the first time it is seen unknown
-    logic [8:0] seen_unknown = '0;
-    logic       watching     = 1'b0;
-    int         samples      = 0;
+    // Each output bit is counted once, the first time it is seen unknown.
+    // amp_done is inside the logic but is watched as well.
+    localparam int OUTPUTS = 15;
+
+    logic [OUTPUTS-1:0] seen_unknown = '0;
+    logic               watching     = 1'b0;
+    int                 samples      = 0;
 
     task automatic sample();
-        logic [8:0] outputs;
-        outputs = {band, park, done, gate};
+        logic [OUTPUTS-1:0] outputs;
+        outputs = {band, amp, park, done, gate, dut.amp_done};
         samples++;
-        for (int i = 0; i < 9; i++)
+        for (int i = 0; i < OUTPUTS; i++)
             if ((outputs[i] === 1'bx || outputs[i] === 1'bz) && !seen_unknown[i]) begin
                 seen_unknown[i] = 1'b1;
-                $display("FAIL at %0t: unknown output band=%b park=%b done=%b gate=%b",
-                         $realtime, band, park, done, gate);
+                $display("FAIL at %0t: unknown output band=%b amp=%b park=%b done=%b gate=%b amp_done=%b",
+                         $realtime, band, amp, park, done, gate, dut.amp_done);
             end
     endtask
 
-    always @(band or park or done or gate)
+    always @(band or amp or park or done or gate or dut.amp_done)
         if (watching) #0 sample();
 
     always @(negedge ref_clk)
@@ -79,10 +75,14 @@ module reset_tb;
         sample();
         repeat (40) @(posedge ref_clk);
 
-        // Release with div64 still stopped; every count reads zero
+        // Release with div64 still stopped; every count reads zero. The
+        // comparator stays unknown until the amplitude search starts.
         target = 11'd1000;
         test   = 1'b0;
+        amp_en = 1'b1;
         en     = 1'b1;
+        wait (dut.amp_start === 1'b1);
+        above  = 1'b0;
         wait (done === 1'b1);
         repeat (10) @(posedge ref_clk);
 
@@ -91,10 +91,36 @@ module reset_tb;
         #7;
         target = 'x;
         test   = 1'bx;
+        amp_en = 1'bx;
+        above  = 1'bx;
         repeat (10) @(posedge ref_clk);
         target = 11'd1000;
         test   = 1'b1;
+        amp_en = 1'b0;
+        above  = 1'b0;
         div64_running = 1'b1;
+        en = 1'b1;
+        wait (done === 1'b1);
+        repeat (10) @(posedge ref_clk);
+
+        // en dropped in the middle of an amplitude search, with the
+        // comparator toggling, then unknown inputs again
+        en = 1'b0;
+        #9;
+        amp_en = 1'b1;
+        en = 1'b1;
+        wait (dut.amp_start === 1'b1);
+        repeat (12) begin
+            @(posedge ref_clk);
+            #3 above = ~above;
+        end
+        en = 1'b0;
+        #5;
+        above  = 1'bx;
+        amp_en = 1'bx;
+        repeat (10) @(posedge ref_clk);
+        above  = 1'b1;
+        amp_en = 1'b1;
         en = 1'b1;
         wait (done === 1'b1);
         repeat (10) @(posedge ref_clk);
@@ -111,15 +137,17 @@ module reset_tb;
         div64 = 1'b1;
         target = 'x;
         test   = 1'bx;
+        amp_en = 1'bx;
         repeat (10) @(posedge ref_clk);
         target = 11'd0;
         test   = 1'b1;
+        amp_en = 1'b0;
         en = 1'b1;
         wait (done === 1'b1);
         repeat (10) @(posedge ref_clk);
 
         unknown_outputs = 0;
-        for (int i = 0; i < 9; i++) unknown_outputs += seen_unknown[i];
+        for (int i = 0; i < OUTPUTS; i++) unknown_outputs += seen_unknown[i];
         $display("samples = %0d", samples);
         $display("unknown_outputs = %0d", unknown_outputs);
         $finish;
@@ -127,7 +155,7 @@ module reset_tb;
 
     // A search that never ends gives no figure at all
     initial begin
-        #200000;
+        #300000;
         $fatal(1, "sequence did not finish by %0t", $realtime);
     end
 

@@ -36,6 +36,10 @@ cen       en       0    20f
 vtest     test_src 0  {vdd*test_mode}
 rtest     test_src test 1k
 
+* amplitude search off, so the tail DAC holds amp = 16
+vampen    amp_en_src 0  0
+rampen    amp_en_src amp_en 1k
+
 * loop filter output held at mid-rail
 vvtune    vtune_src 0  {vdd/2}
 rvtune    vtune_src vtune 2k
@@ -68,9 +72,9 @@ rtarget10 t10 target10 1k
 * MANOR
 * ------------------------------------------------------------------------------
 
-xdut vdd 0 ibias vtune ref en test
+xdut vdd 0 ibias vtune ref en test amp_en
 + target0 target1 target2 target3 target4 target5 target6 target7 target8 target9 target10
-+ carp carn div64 band0 band1 band2 band3 band4 band5 done
++ carp carn div64 band0 band1 band2 band3 band4 band5 amp0 amp1 amp2 amp3 amp4 done
 + manor
 
 * ------------------------------------------------------------------------------
@@ -91,6 +95,11 @@ cband2    band2  0  10f
 cband3    band3  0  10f
 cband4    band4  0  10f
 cband5    band5  0  10f
+camp0     amp0   0  10f
+camp1     amp1   0  10f
+camp2     amp2   0  10f
+camp3     amp3   0  10f
+camp4     amp4   0  10f
 
 * ------------------------------------------------------------------------------
 * Tank noise

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# config.mk    ORFS configuration of manor_cal
+# config.mk    ORFS configuration of manor_logic
 # ------------------------------------------------------------------------------
 
 export MANOR_FLOW := $(realpath $(dir $(DESIGN_CONFIG)))
@@ -9,11 +9,12 @@ export MANOR_ROOT := $(realpath $(MANOR_FLOW)/..)
 # Design
 # ------------------------------------------------------------------------------
 
-export DESIGN_NAME     = manor_cal
-export DESIGN_NICKNAME = manor_cal
+export DESIGN_NAME     = manor_logic
+export DESIGN_NICKNAME = manor_logic
 export PLATFORM        = ihp-sg13g2
 
-export VERILOG_FILES = $(MANOR_ROOT)/rtl/manor_cal.sv
+export VERILOG_FILES = $(MANOR_ROOT)/rtl/manor_logic.sv $(MANOR_ROOT)/rtl/manor_cal.sv \
+                       $(MANOR_ROOT)/rtl/manor_amp.sv
 export SDC_FILE      = $(MANOR_FLOW)/constraint.sdc
 
 # SDC_FILE is unset by the time POST_CTS_TCL runs, so the path goes under a name of its own

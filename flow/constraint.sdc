@@ -1,8 +1,8 @@
 # ------------------------------------------------------------------------------
-# constraint.sdc    Clocks, ports and derates of manor_cal
+# constraint.sdc    Clocks, ports and derates of manor_logic
 # ------------------------------------------------------------------------------
 
-current_design manor_cal
+current_design manor_logic
 source /opt/signoff/sdc.tcl
 
 set reference_period 25.0
@@ -31,12 +31,14 @@ set_timing_derate -late  1.05
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
-# en reaches only the clears of ref_sync and div_sync, and each domain leaves
-# reset through its own two flops, so no path from en has a clock to meet.
+# en reaches only the clears of the reset synchronisers, and each domain
+# leaves reset through its own two flops, so no path from en has a clock to meet.
 set_false_path -from [get_ports en]
 
-set inputs  [get_ports {target[*] test}]
-set outputs [get_ports {band[*] park done gate}]
+# above comes from the comparator's latch, clocked by ref, and is timed as
+# the other inputs are
+set inputs  [get_ports {target[*] test amp_en above}]
+set outputs [get_ports {band[*] amp[*] park done gate}]
 set outside [at_mean_arrival ref_clk]
 
 set_input_delay  {*}$outside -max 10.0 $inputs

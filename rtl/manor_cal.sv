@@ -8,12 +8,15 @@ module manor_cal (
     input  logic        ref_clk,
     input  logic        en,
     input  logic        test,
+    input  logic        amp_en,
     input  logic [10:0] target,
     input  logic        div64,
+    input  logic        amp_done,
     output logic [5:0]  band,
     output logic        park,
     output logic        done,
-    output logic        gate
+    output logic        gate,
+    output logic        amp_start
 );
 
     // A band change settles to 100 ppm within 80 ns at the slow corner (a
@@ -27,6 +30,7 @@ module manor_cal (
         WINDOW,
         READ,
         DECIDE,
+        AMPLITUDE,
         FINISHED
     } state_t;
 
@@ -92,6 +96,7 @@ module manor_cal (
     state_t      state;
     logic [7:0]  timer;
     logic        test_mode;
+    logic        amp_mode;
     logic [10:0] target_count;
     logic [2:0]  bit_index;
     logic        zero_window;
@@ -169,6 +174,7 @@ module manor_cal (
             state         <= SAMPLE;
             timer         <= '0;
             test_mode     <= 1'b0;
+            amp_mode      <= 1'b0;
             target_count  <= '0;
             bit_index     <= 3'd5;
             zero_window   <= 1'b0;
@@ -184,11 +190,13 @@ module manor_cal (
             park          <= 1'b1;
             done          <= 1'b0;
             gate          <= 1'b0;
+            amp_start     <= 1'b0;
         end else begin
             timer <= timer + 8'd1;
             case (state)
                 SAMPLE: begin
                     test_mode    <= test;
+                    amp_mode     <= amp_en;
                     target_count <= target;
                     timer        <= '0;
                     state        <= SETTLE;
@@ -213,7 +221,7 @@ module manor_cal (
                     if (timer == READ_CYCLES - 8'd1) begin
                         captured     <= started_sync[1] != started_seen ? count : 12'd0;
                         started_seen <= started_sync[1];
-                        state    <= DECIDE;
+                        state        <= DECIDE;
                     end
 
                 DECIDE: begin
@@ -225,10 +233,15 @@ module manor_cal (
                     cleared_value <= next_cleared_value;
                     cleared_valid <= next_cleared_valid;
                     if (zero_window || (bit_index == 3'd0 && next_kept_valid)) begin
-                        band  <= nearest;
-                        park  <= 1'b0;
-                        done  <= 1'b1;
-                        state <= FINISHED;
+                        band <= nearest;
+                        if (amp_mode) begin
+                            amp_start <= 1'b1;
+                            state     <= AMPLITUDE;
+                        end else begin
+                            park  <= 1'b0;
+                            done  <= 1'b1;
+                            state <= FINISHED;
+                        end
                     end else if (bit_index == 3'd0) begin
                         // Every bit cleared, so code 0 gets a window of its own
                         band        <= 6'd0;
@@ -240,6 +253,14 @@ module manor_cal (
                         state     <= SETTLE;
                     end
                 end
+
+                // vtune stays parked while the amplitude search reads the swing
+                AMPLITUDE:
+                    if (amp_done) begin
+                        park  <= 1'b0;
+                        done  <= 1'b1;
+                        state <= FINISHED;
+                    end
 
                 default:
                     timer <= timer;

@@ -2,7 +2,7 @@
 * manor.spice    MANOR top level and its analog core
 * ------------------------------------------------------------------------------
 
-.include ../rtl/manor_cal_cosim.spice
+.include ../rtl/manor_logic_cosim.spice
 
 * ------------------------------------------------------------------------------
 * Analog core: bias, tank, pair, carrier path and divider chain
@@ -44,16 +44,15 @@ xtspc4  div32 div64 vdd vss                                         tspc_div2
 * Top level, pins as in the datasheet
 * ------------------------------------------------------------------------------
 
-.subckt manor vdd vss ibias vtune ref en test
+.subckt manor vdd vss ibias vtune ref en test amp_en
 + target0 target1 target2 target3 target4 target5 target6 target7 target8 target9 target10
-+ carp carn div64 band0 band1 band2 band3 band4 band5 done
++ carp carn div64 band0 band1 band2 band3 band4 band5 amp0 amp1 amp2 amp3 amp4 done
 
-* The amplitude logic is not in place yet, so the tail DAC is tied to amp = 16
-xanalog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5
-+       vss vss vss vss vdd carp carn div64 manor_analog
+xanalog vdd vss ibias vtune en park ref band0 band1 band2 band3 band4 band5
++       amp0 amp1 amp2 amp3 amp4 carp carn div64 above manor_analog
 
 * gate is a verification output of the cosimulated logic
-xcal    ref en test target0 target1 target2 target3 target4 target5 target6 target7
-+       target8 target9 target10 div64 band0 band1 band2 band3 band4 band5 park done gate
-+       vdd vss manor_cal_cosim
+xlogic  ref en test amp_en target0 target1 target2 target3 target4 target5 target6
++       target7 target8 target9 target10 div64 above band0 band1 band2 band3 band4
++       band5 amp0 amp1 amp2 amp3 amp4 park done gate vdd vss manor_logic_cosim
 .ends manor

@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_cosim.py    manor_cal through d_cosim in ngspice
+# test_cosim.py    manor_logic through d_cosim in ngspice
 # ------------------------------------------------------------------------------
 
 import math
@@ -15,31 +15,38 @@ from manor.frequency import rising_crossings, zero_crossing_frequency
 from manor.waveform import read_wrdata
 
 VDD = 1.2
-SIGNALS = ["ref", "div64", "en", "gate", "park", "done"] + [f"band{k}" for k in range(6)]
+SIGNALS = ["ref", "div64", "en", "gate", "park", "done"] + [f"band{k}" for k in range(6)] + \
+          [f"amp{k}" for k in range(5)]
+SOURCES = ["manor_logic_cosim.sv", "manor_logic.sv", "manor_cal.sv", "manor_amp.sv"]
 
 
 def build_image(directory):
     require_tool("iverilog")
-    image = directory / "manor_cal.vvp"
-    command = ["iverilog", "-g2012", "-Wall", "-s", "manor_cal_cosim", "-o", str(image),
-               str(ROOT / "rtl" / "manor_cal_cosim.sv"), str(ROOT / "rtl" / "manor_cal.sv")]
+    image = directory / "manor_logic.vvp"
+    command = ["iverilog", "-g2012", "-Wall", "-s", "manor_logic_cosim", "-o", str(image),
+               *(str(ROOT / "rtl" / name) for name in SOURCES)]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert result.returncode == 0, result.stdout + result.stderr
+    assert "warning" not in (result.stdout + result.stderr).lower(), result.stderr
     return image
 
 
-def prepare(directory, target):
+def prepare(directory, target, amplitude=False):
     image = build_image(directory)
-    subckt = (ROOT / "rtl" / "manor_cal_cosim.spice").read_text()
-    assert '"$ROOT/build/rtl/manor_cal.vvp"' in subckt
-    (directory / "manor_cal_cosim.spice").write_text(
-        subckt.replace("$ROOT/build/rtl/manor_cal.vvp", str(image)))
+    subckt = (ROOT / "rtl" / "manor_logic_cosim.spice").read_text()
+    assert '"$ROOT/build/rtl/manor_logic.vvp"' in subckt
+    (directory / "manor_logic_cosim.spice").write_text(
+        subckt.replace("$ROOT/build/rtl/manor_logic.vvp", str(image)))
 
     # Target bits as DC sources
     deck = (CASES / "cosim_decisions.sp").read_text()
     for k in range(11):
         level = "{vdd}" if (target >> k) & 1 else "0"
         deck, found = re.subn(rf"^vt{k} +target{k} +0 +\S+$", f"vt{k} target{k} 0 {level}",
+                              deck, flags=re.M)
+        assert found == 1
+    if amplitude:
+        deck, found = re.subn(r"^\.param amplitude = 0 stop = 700n$", ".param amplitude = 1 stop = 3000n",
                               deck, flags=re.M)
         assert found == 1
     (directory / "cosim_decisions.sp").write_text(deck)
@@ -54,6 +61,11 @@ def edges(t, v, rising=True):
 def band_at(t, levels, when):
     index = np.searchsorted(t, when)
     return sum(int(levels[f"band{k}"][index] > VDD / 2) << k for k in range(6))
+
+
+def amp_at(t, levels, when):
+    index = np.searchsorted(t, when)
+    return sum(int(levels[f"amp{k}"][index] > VDD / 2) << k for k in range(5))
 
 
 @pytest.mark.parametrize("target", [1036, 1300])
@@ -106,3 +118,30 @@ def test_first_decisions(tmp_path, target):
     changes = later[1:][np.diff(codes) != 0]
     assert len(changes) == 2
     assert changes[1] - en_rise < 640e-9
+
+    # amp_en is low, so the tail DAC holds 16 throughout
+    assert all(amp_at(t, levels, x) == 16 for x in later[::50])
+
+
+def test_amplitude_search(tmp_path):
+    """Test-mode band search, then the amplitude search with the comparator below the target."""
+    deck = prepare(tmp_path, 1036, amplitude=True)
+    run_ngspice(deck, tmp_path, timeout=300)
+    data = read_wrdata(tmp_path / "cosim_decisions.txt")
+    t = data[:, 0]
+    levels = {name: data[:, 2 * i + 1] for i, name in enumerate(SIGNALS)}
+    assert t[-1] == pytest.approx(3000e-9, rel=1e-3)
+
+    # Every decision reads below, so the codes climb to the top and stay
+    later = t > 2e-9
+    codes = np.array([amp_at(t, levels, x) for x in t[later]])
+    visited = [int(codes[0])] + [int(code) for code in codes[1:][np.diff(codes) != 0]]
+    assert visited == [16, 24, 28, 30, 31]
+
+    # done rises after the last decision and park falls with it
+    done_rise = edges(t, levels["done"])
+    assert len(done_rise) == 1
+    last_change = t[later][1:][np.diff(codes) != 0][-1]
+    assert done_rise[0] > last_change + 100e-9
+    assert levels["park"][np.searchsorted(t, done_rise[0] + 1e-9)] < 0.1 * VDD
+    assert levels["park"][np.searchsorted(t, done_rise[0] - 1e-9)] > 0.9 * VDD

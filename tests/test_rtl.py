@@ -1,13 +1,18 @@
 # ------------------------------------------------------------------------------
-# test_rtl.py    Icarus run of the band search testbench
+# test_rtl.py    Icarus runs of the band and amplitude search testbenches
 # ------------------------------------------------------------------------------
 
 import re
 import subprocess
 
+import pytest
+
 from conftest import ROOT, require_tool
 
-SOURCES = [ROOT / "rtl" / "manor_cal.sv", ROOT / "tests" / "rtl" / "manor_cal_tb.sv"]
+BENCHES = {
+    "manor_cal_tb": ([ROOT / "rtl" / "manor_cal.sv", ROOT / "tests" / "rtl" / "manor_cal_tb.sv"], 900),
+    "manor_amp_tb": ([ROOT / "rtl" / "manor_amp.sv", ROOT / "tests" / "rtl" / "manor_amp_tb.sv"], 800),
+}
 
 
 def figure(name, text):
@@ -16,11 +21,13 @@ def figure(name, text):
     return int(match.group(1))
 
 
-def test_manor_cal_tb(tmp_path):
+@pytest.mark.parametrize("bench", sorted(BENCHES))
+def test_testbench(tmp_path, bench):
     require_tool("iverilog")
     require_tool("vvp")
-    image = tmp_path / "manor_cal_tb.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, SOURCES)],
+    sources, least_checks = BENCHES[bench]
+    image = tmp_path / f"{bench}.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0, build.stdout + build.stderr
     assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
@@ -32,4 +39,4 @@ def test_manor_cal_tb(tmp_path):
     assert "FAIL" not in output and "ERROR" not in output, output[-5000:]
     assert figure("failures", output) == 0
     assert figure("unknown_outputs", output) == 0
-    assert figure("checks", output) >= 900
+    assert figure("checks", output) >= least_checks

@@ -18,29 +18,22 @@ module manor_cal_tb;
     logic        ref_clk = 1'b0;
     logic        en      = 1'b1;
     logic        test    = 1'b0;
+    logic        amp_en  = 1'b0;
     logic [10:0] target  = 11'd950;
     logic        div64   = 1'b0;
+    logic        amp_done = 1'b0;
     logic [5:0]  band;
     logic        park;
     logic        done;
     logic        gate;
+    logic        amp_start;
 
     int failures        = 0;
     int checks          = 0;
     int unknown_outputs = 0;
     int table_kind      = EXACT_NORMAL;
 
-    manor_cal dut (
-        .ref_clk (ref_clk),
-        .en      (en),
-        .test    (test),
-        .target  (target),
-        .div64   (div64),
-        .band    (band),
-        .park    (park),
-        .done    (done),
-        .gate    (gate)
-    );
+    manor_cal dut (.*);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
@@ -95,11 +88,11 @@ module manor_cal_tb;
     always @(negedge en)
         reset_seen = 1'b1;
 
-    always @(band or park or done or gate or posedge ref_clk)
-        if (reset_seen && ((^{band, park, done, gate}) === 1'bx)) begin
+    always @(band or park or done or gate or amp_start or posedge ref_clk)
+        if (reset_seen && ((^{band, park, done, gate, amp_start}) === 1'bx)) begin
             unknown_outputs++;
-            $display("FAIL at %0t: unknown output band=%b park=%b done=%b gate=%b",
-                     $realtime, band, park, done, gate);
+            $display("FAIL at %0t: unknown output band=%b park=%b done=%b gate=%b amp_start=%b",
+                     $realtime, band, park, done, gate, amp_start);
         end
 
     int  windows;
@@ -197,9 +190,11 @@ module manor_cal_tb;
     task automatic disable_logic();
         en = 1'b0;
         #1;
-        check(band == 6'd32 && park && !done && !gate,
-              $sformatf("reset state band=%0d park=%b done=%b gate=%b", band, park, done, gate));
+        check(band == 6'd32 && park && !done && !gate && !amp_start,
+              $sformatf("reset state band=%0d park=%b done=%b gate=%b amp_start=%b", band, park, done,
+                        gate, amp_start));
         check(dut.count == 0, $sformatf("div64 counter holds %0d in reset", dut.count));
+        amp_done = 1'b0;
     endtask
 
     task automatic start(input int goal, input logic mode, input int kind);
@@ -297,6 +292,37 @@ module manor_cal_tb;
                   $sformatf("%s: final code %0d, nearest %0d", name, band, best));
         check(done && !park, $sformatf("%s: done=%b park=%b", name, done, park));
         $display("%-28s target %4d test %b  final %2d  nearest %2d", name, goal, mode, band, best);
+    endtask
+
+    // Band search as today, then the handshake: amp_start rises with the
+    // final band, park and done hold until amp_done, and done follows it by
+    // one reference cycle
+    task automatic amplitude_case(input int goal, input logic mode, input string name);
+        real started, finished;
+        reference_search(goal, mode, table_kind);
+        fork
+            wait (amp_start);
+            #(mode ? 3000.0 : 50000.0);
+        join_any
+        disable fork;
+        check(amp_start, $sformatf("%s: amp_start never rose", name));
+        started = $realtime;
+        check(band == expected_final && park && !done,
+              $sformatf("%s: at amp_start band=%0d park=%b done=%b", name, band, park, done));
+        check(windows == expected_windows, $sformatf("%s: %0d windows, expected %0d", name, windows,
+                                                     expected_windows));
+        repeat (30) @(posedge ref_clk);
+        check(park && !done && amp_start, $sformatf("%s: park=%b done=%b before amp_done", name, park, done));
+        #2 amp_done = 1'b1;
+        finished = $realtime;
+        @(posedge ref_clk);
+        #1;
+        check(done && !park && band == expected_final,
+              $sformatf("%s: one cycle after amp_done done=%b park=%b band=%0d", name, done, park, band));
+        repeat (5) @(posedge ref_clk);
+        check(done && !park && amp_start, $sformatf("%s: result did not hold", name));
+        $display("%-28s target %4d  final %2d  amp_start after %0.3f us, done %0.1f ns after amp_done",
+                 name, goal, band, (started - en_time) / 1000.0, done_time - finished);
     endtask
 
     // ------------------------------------------------------------------------------
@@ -421,6 +447,36 @@ module manor_cal_tb;
         test   = 1'b0;
         wait_done(1'b1);
         check_result(950, 1'b1, EXACT_TEST, "test changed mid-search");
+
+        // Amplitude mode: the band search is the same, then park and done wait
+        // for amp_done, which the stand-in raises 30 cycles after amp_start
+        for (int i = 0; i < 3; i++) begin
+            amp_en = 1'b1;
+            start(spec_targets[2 * i], 1'b0, EXACT_NORMAL);
+            // amp_en is sampled with test and target, so a change after the
+            // first window is not seen
+            if (i == 1) begin
+                wait (windows == 1);
+                amp_en = 1'b0;
+            end
+            amplitude_case(spec_targets[2 * i], 1'b0, $sformatf("amplitude %0d", spec_targets[2 * i]));
+        end
+        amp_en = 1'b1;
+        start(1060, 1'b1, EXACT_TEST);
+        amplitude_case(1060, 1'b1, "amplitude test mode");
+
+        // amp_en low after an amplitude run gives today's search
+        amp_en = 1'b0;
+        run_case(990, 1'b0, EXACT_NORMAL, "normal after amplitude");
+        check(!amp_start, "amp_start raised with amp_en low");
+
+        // en dropped while waiting for amp_done
+        amp_en = 1'b1;
+        start(1140, 1'b1, EXACT_TEST);
+        wait (amp_start);
+        repeat (5) @(posedge ref_clk);
+        disable_logic();
+        amp_en = 1'b0;
 
         // Stopped carrier keeps the logic defined
         disable_logic();
