@@ -1,5 +1,5 @@
 // ------------------------------------------------------------------------------
-// cal_tb.sv    Band search of six targets around the VCO model
+// cal_tb.sv    Calibration of six targets around the VCO model
 // ------------------------------------------------------------------------------
 
 `timescale 1ns / 1fs
@@ -15,36 +15,23 @@ module cal_tb;
     logic        ref_clk = 1'b0;
     logic        en      = 1'b0;
     logic        test    = 1'b0;
+    logic        amp_en  = 1'b0;
     logic [10:0] target  = '0;
     logic        div64;
+    logic        above;
     logic [5:0]  band;
+    logic [4:0]  amp;
     logic        park;
     logic        done;
     logic        gate;
     real         vtune   = 0.0;
     real         carrier_hz;
+    real         swing;
     int          targets [6] = '{950, 990, 1036, 1060, 1140, 1180};
 
-    manor_cal calibration (
-        .ref_clk (ref_clk),
-        .en      (en),
-        .test    (test),
-        .target  (target),
-        .div64   (div64),
-        .band    (band),
-        .park    (park),
-        .done    (done),
-        .gate    (gate)
-    );
+    manor_logic calibration (.*);
 
-    manor_vco vco (
-        .en         (en),
-        .park       (park),
-        .band       (band),
-        .vtune      (vtune),
-        .div64      (div64),
-        .carrier_hz (carrier_hz)
-    );
+    manor_vco vco (.*);
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
 
@@ -53,12 +40,14 @@ module cal_tb;
     // ------------------------------------------------------------------------------
 
     // en rises 7 ns after a reference edge, so the search starts off the clock
-    task automatic calibrate(input int word);
+    task automatic calibrate(input int word, input logic mode);
         realtime start;
         int      cycles;
+        real     supply;
 
         en     = 1'b0;
         target = word[10:0];
+        amp_en = mode;
         repeat (4) @(posedge ref_clk);
         #7.0 en = 1'b1;
         start  = $realtime;
@@ -69,14 +58,19 @@ module cal_tb;
             if (!done) cycles++;
         end
 
-        if (done)
+        supply = vco.supply;
+        if (!done)
+            $display("timeout target %0d cycles %0d", word, BOUND_CYCLES);
+        else if (!mode)
             $display("calibration target %0d band %0d time_ns %.3f", word, band, $realtime - start);
         else
-            $display("timeout target %0d cycles %0d", word, BOUND_CYCLES);
+            $display("amplitude calibration target %0d band %0d amp %0d time_ns %.3f f_low %.9e f_mid %.9e f_high %.9e swing %.6f",
+                     word, band, amp, $realtime - start, vco.frequency(band, MARGIN, amp),
+                     vco.frequency(band, supply / 2.0, amp), vco.frequency(band, supply - MARGIN, amp), swing);
     endtask
 
     // ------------------------------------------------------------------------------
-    // Targets, then the model's table
+    // Targets in both modes, then the model's table
     // ------------------------------------------------------------------------------
 
     initial begin
@@ -88,7 +82,8 @@ module cal_tb;
         supply = vco.supply;
         vtune  = supply / 2.0;
 
-        foreach (targets[index]) calibrate(targets[index]);
+        foreach (targets[index]) calibrate(targets[index], 1'b0);
+        foreach (targets[index]) calibrate(targets[index], 1'b1);
         en = 1'b0;
 
         // the tune levels, and the two that only the held-out runs visit
@@ -97,9 +92,78 @@ module cal_tb;
         for (int code = 0; code < 64; code++)
             foreach (levels[index])
                 $display("model code %0d vt %.6f frequency %.9e", code, levels[index],
-                         vco.frequency(code[5:0], levels[index]));
+                         vco.frequency(code[5:0], levels[index], 5'd16));
         $display("end of table");
+
+        wait (cal_amp_tb.finished);
         $finish;
+    end
+
+endmodule
+
+// ------------------------------------------------------------------------------
+// Amplitude search alone at every band code
+// ------------------------------------------------------------------------------
+
+module cal_amp_tb;
+
+    localparam real REF_PERIOD   = 25.0;
+    localparam int  BOUND_CYCLES = 100;
+
+    logic       ref_clk = 1'b0;
+    logic       en      = 1'b0;
+    logic       start   = 1'b0;
+    logic       park    = 1'b1;
+    logic [5:0] band    = 6'd0;
+    logic       above;
+    logic [4:0] amp;
+    logic       amp_done;
+    logic       div64;
+    real        vtune   = 0.0;
+    real        carrier_hz;
+    real        swing;
+    logic       finished = 1'b0;
+
+    manor_amp search (.*);
+
+    manor_vco vco (.*);
+
+    always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
+
+    // The band is set with en low, the model starts oscillating, and the
+    // search starts as the band search hands over to it
+    initial begin
+        realtime begun;
+        int      cycles;
+
+        #1.0;
+        vtune = vco.supply / 2.0;
+        for (int code = 0; code < 64; code++) begin
+            en    = 1'b0;
+            start = 1'b0;
+            band  = code[5:0];
+            repeat (2) @(posedge ref_clk);
+            #7.0 en = 1'b1;
+            repeat (8) @(posedge ref_clk);
+            #1.0 start = 1'b1;
+            begun = $realtime;
+
+            cycles = 0;
+            while (!amp_done && cycles < BOUND_CYCLES) begin
+                @(posedge ref_clk);
+                cycles++;
+            end
+            #1.0;
+            if (amp_done)
+                $display("amplitude search band %0d amp %0d swing %.6f top_swing %.6f target %.6f time_ns %.3f",
+                         code, amp, swing, vco.tank_swing(code[5:0], 5'd31), vco.target_swing,
+                         $realtime - begun);
+            else
+                $display("timeout band %0d cycles %0d", code, BOUND_CYCLES);
+        end
+        en = 1'b0;
+        $display("end of searches");
+        finished = 1'b1;
     end
 
 endmodule

@@ -6,11 +6,13 @@ MANOR noise testbench
 .include vco.inc
 .include integration.inc
 
-.param target=11.8e9 fixture=1
+* code 0 to 63 measures that code alone in place of the search, at the tail
+* DAC's .param amp (the cal bench's phase-noise estimates)
+.param target=11.8e9 fixture=1 code=-1
 .param first=4n settle=4n measure=1n edge=50p
 .param t1={first+measure} t2={t1+settle+measure}
 .param vminus={vdd/2-0.05} vplus={vdd/2+0.05}
-.csparam target={target} fixture={fixture} tstop={t2} supply={vdd}
+.csparam target={target} fixture={fixture} tstop={t2} supply={vdd} fixed={code}
 
 * ------------------------------------------------------------------------------
 * Sources
@@ -81,48 +83,53 @@ set wr_singlescale
 
 * Code search on the tank's own resonance (core off). The oscillation runs
 * 3 to 3.6 % below it, so the search aims at target / 0.97.
-alter ven dc = 0
-let aim = target / 0.97
-let lower = 0
-let upper = 63
-while upper - lower > 1
-  let code = floor((lower + upper) / 2)
-  let level = supply * (floor(code / 1) - 2 * floor(code / 2))
-  alter vb0 dc = $&level
-  let level = supply * (floor(code / 2) - 2 * floor(code / 4))
-  alter vb1 dc = $&level
-  let level = supply * (floor(code / 4) - 2 * floor(code / 8))
-  alter vb2 dc = $&level
-  let level = supply * (floor(code / 8) - 2 * floor(code / 16))
-  alter vb3 dc = $&level
-  let level = supply * (floor(code / 16) - 2 * floor(code / 32))
-  alter vb4 dc = $&level
-  let level = supply * (floor(code / 32) - 2 * floor(code / 64))
-  alter vb5 dc = $&level
-  ac lin 601 9e9 15e9
-  let impedance = mag(v(outp) - v(outn))
-  let peak = vecmax(impedance)
-  let index = 0
-  while impedance[index] < peak
-    let index = index + 1
+if fixed < 0
+  alter ven dc = 0
+  let aim = target / 0.97
+  let lower = 0
+  let upper = 63
+  while upper - lower > 1
+    let code = floor((lower + upper) / 2)
+    let level = supply * (floor(code / 1) - 2 * floor(code / 2))
+    alter vb0 dc = $&level
+    let level = supply * (floor(code / 2) - 2 * floor(code / 4))
+    alter vb1 dc = $&level
+    let level = supply * (floor(code / 4) - 2 * floor(code / 8))
+    alter vb2 dc = $&level
+    let level = supply * (floor(code / 8) - 2 * floor(code / 16))
+    alter vb3 dc = $&level
+    let level = supply * (floor(code / 16) - 2 * floor(code / 32))
+    alter vb4 dc = $&level
+    let level = supply * (floor(code / 32) - 2 * floor(code / 64))
+    alter vb5 dc = $&level
+    ac lin 601 9e9 15e9
+    let impedance = mag(v(outp) - v(outn))
+    let peak = vecmax(impedance)
+    let index = 0
+    while impedance[index] < peak
+      let index = index + 1
+    end
+    let resonance = frequency[index]
+    set resonance = "$&resonance"
+    destroy all
+    if $resonance < aim
+      let lower = code
+    else
+      let upper = code
+    end
   end
-  let resonance = frequency[index]
-  set resonance = "$&resonance"
-  destroy all
-  if $resonance < aim
-    let lower = code
-  else
-    let upper = code
-  end
-end
 
-* The codes either side of the aim and the one above are measured, and
-* noise.py keeps the one that oscillates nearest the target
-let above = upper + 1
-if above > 63
-  let above = 63
+  * The codes either side of the aim and the one above are measured, and
+  * noise.py keeps the one that oscillates nearest the target
+  let above = upper + 1
+  if above > 63
+    let above = 63
+  end
+  set candidates = ( $&lower $&upper $&above )
+else
+  set candidates = ( $&fixed )
 end
-foreach candidate $&lower $&upper $&above
+foreach candidate $candidates
   let code = $candidate
   let level = supply * (floor(code / 1) - 2 * floor(code / 2))
   alter vb0 dc = $&level

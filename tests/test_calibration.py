@@ -188,3 +188,112 @@ def test_table_without_held_out_levels_fails():
                    if " vt 0.350000 " not in line)
     with pytest.raises(ValueError, match="7 levels"):
         calibration.read_testbench(text)
+
+
+# ------------------------------------------------------------------------------
+# Amplitude mode
+# ------------------------------------------------------------------------------
+
+def amplitude_output(landings=BEST, amps=(31, 31, 31, 30, 22, 17), searches=None, end=True):
+    """Amplitude-mode lines of the linear table: the fine range is 0.2 V to 1.0 V about each landing,
+    read 40 MHz low at the landing amp, and the searches land by the rules of swing_rows."""
+    lines = []
+    for word, band, amp in zip(WORDS, landings, amps):
+        low, mid, high = (linear_hz(band, level) - 40e6 for level in (0.2, 0.6, 1.0))
+        lines.append(f"amplitude calibration target {word} band {band} amp {amp} time_ns 40193.000 "
+                     f"f_low {low:.9e} f_mid {mid:.9e} f_high {high:.9e} swing 0.95")
+    for band, (amp, level, top) in (searches or swing_rows()).items():
+        lines.append(f"amplitude search band {band} amp {amp} swing {level:.6f} top_swing {top:.6f} "
+                     f"target 1.000000 time_ns 675.000")
+    if end:
+        lines.append("end of searches")
+    return bench_output(landings) + "\n".join(lines) + "\n"
+
+
+def swing_rows():
+    """Swing 0.6 V at code 0 to 1.3 V at code 63 at the top; from code 25 up the top reaches 1.0 V
+    and the landing sits at 1.02 V, below it the search ends on the top code."""
+    rows = {}
+    for band in range(64):
+        top = 0.6 + 0.7 * band / 63
+        rows[band] = (31, top, top) if top <= 1.0 else (20, 1.02, top)
+    return rows
+
+
+def amplitude_figures_of(text):
+    _, table = calibration.read_testbench(text)
+    rows = calibration.amplitude_rows(calibration.read_amplitude_calibrations(text), table, 1.2)
+    return rows, calibration.amplitude_figures(rows, calibration.read_amplitude_searches(text))
+
+
+def test_amplitude_figures_known():
+    rows, figures = amplitude_figures_of(amplitude_output())
+    assert figures["amp_code_error"] == 0
+    assert figures["amp_time_us"] == pytest.approx(40.193)
+    assert figures["amp_contain_misses"] == 0
+    assert figures["swing_errors"] == 0
+    assert figures["swing_landing_min_v"] == pytest.approx(0.6)
+    assert figures["swing_landing_max_v"] == pytest.approx(1.02)
+    assert figures["amp_search_time_us"] == pytest.approx(0.675)
+    assert [row["amp"] for row in rows] == [31, 31, 31, 30, 22, 17]
+    # The fine range is the one at the landing amplitude code, 40 MHz below amp = 16's
+    assert rows[0]["fine_low_ghz"] == pytest.approx((linear_hz(11, 0.2) - 40e6) / 1e9)
+
+
+def test_amplitude_far_landing_misses_its_fine_range():
+    landings = list(BEST)
+    landings[4] = 40
+    _, figures = amplitude_figures_of(amplitude_output(landings))
+    assert figures["amp_code_error"] == 12
+    assert figures["amp_contain_misses"] == 1
+
+
+@pytest.mark.parametrize("band, row", [(10, (30, 0.72, 0.74)), (50, (12, 0.86, 1.2)), (60, (17, 1.17, 1.28))])
+def test_swing_errors_counted(band, row):
+    searches = swing_rows()
+    searches[band] = row
+    _, figures = amplitude_figures_of(amplitude_output(searches=searches))
+    assert figures["swing_errors"] == 1
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_landing_extremes_in_both_orders(order):
+    searches = dict(list(swing_rows().items())[::order])
+    searches[40] = (25, 1.14, 1.2)
+    _, figures = amplitude_figures_of(amplitude_output(searches=searches))
+    assert figures["swing_landing_max_v"] == pytest.approx(1.14)
+    assert figures["swing_landing_min_v"] == pytest.approx(0.6)
+
+
+def test_amplitude_search_missing_band_fails():
+    searches = swing_rows()
+    del searches[17]
+    with pytest.raises(ValueError, match="band codes"):
+        calibration.read_amplitude_searches(amplitude_output(searches=searches))
+
+
+def test_amplitude_search_timeout_fails():
+    text = amplitude_output().replace("amplitude search band 3 amp 31", "timeout band 3 cycles 100\nx")
+    with pytest.raises(ValueError, match="band code 3 did not finish"):
+        calibration.read_amplitude_searches(text)
+
+
+def test_amplitude_search_without_end_fails():
+    with pytest.raises(ValueError, match="end line"):
+        calibration.read_amplitude_searches(amplitude_output(end=False))
+
+
+def test_amplitude_garbled_lines_fail():
+    text = amplitude_output().replace("amp 22 time_ns", "amp twenty-two time_ns")
+    with pytest.raises(ValueError, match="garbled"):
+        calibration.read_amplitude_calibrations(text)
+    text = amplitude_output().replace("amplitude search band 5 amp 31 swing", "amplitude search band 5 amp 31 level")
+    with pytest.raises(ValueError, match="garbled"):
+        calibration.read_amplitude_searches(text)
+
+
+def test_amplitude_missing_target_fails():
+    text = "\n".join(line for line in amplitude_output().splitlines()
+                     if not line.startswith("amplitude calibration target 1140"))
+    with pytest.raises(ValueError, match="amplitude-mode targets"):
+        calibration.read_amplitude_calibrations(text)

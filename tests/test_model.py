@@ -5,10 +5,11 @@
 import math
 import subprocess
 
+import numpy as np
 import pytest
 
 from conftest import ROOT, require_tool
-from manor import calibration, model
+from manor import calibration, model, swing
 from manor.tuning import tune_table
 
 LEVELS = (0.2, 0.55, 0.6, 0.65, 1.0)
@@ -32,6 +33,29 @@ KNOWN = {
     "startup_s":       50e-9,
 }
 
+# Swing, tail DAC and swing capacitance with unequal terms, and a target that
+# the top code reaches from about code 30 up
+SWING = {
+    "tail_fixed_a":    1.76e-3,
+    "tail_bit_0_a":    0.099e-3,
+    "tail_bit_1_a":    0.203e-3,
+    "tail_bit_2_a":    0.391e-3,
+    "tail_bit_3_a":    0.797e-3,
+    "tail_bit_4_a":    1.581e-3,
+    "coil_loss_a_v":     2.2e-3,
+    "on_loss_a_v":       3.1e-3,
+    "off_loss_a_v":      1.2e-3,
+    "fixed_loss_a_v":    -1.1e-3,
+    "pair_gm_a_v":     3.8e-3,
+    "pair_loss_a_v3":  0.6e-3,
+    "shift_on_f_v":    -2.2e-13,
+    "shift_on_f_v2":   1.6e-13,
+    "shift_off_f_v":   -0.8e-13,
+    "shift_off_f_v2":  0.7e-13,
+    "target_swing_v":  1.0,
+}
+ALL = KNOWN | SWING
+
 
 def synthetic_rows(parameters, codes):
     return [(code, level, model.frequency(parameters, code, level), 0.8) for code in codes for level in LEVELS]
@@ -41,7 +65,8 @@ def run_model(tmp_path, parameters_path):
     """Compile the cal testbench and run it on a parameter file; returns (exit code, output)."""
     require_tool("iverilog")
     image = tmp_path / "cal_tb.vvp"
-    sources = [ROOT / "rtl" / "manor_cal.sv", ROOT / "model" / "manor_vco.sv", ROOT / "benches" / "cal_tb.sv"]
+    sources = [ROOT / "rtl" / name for name in ("manor_logic.sv", "manor_cal.sv", "manor_amp.sv")]
+    sources += [ROOT / "model" / "manor_vco.sv", ROOT / "benches" / "cal_tb.sv"]
     build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
                            capture_output=True, text=True, timeout=120)
     assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
@@ -53,7 +78,7 @@ def run_model(tmp_path, parameters_path):
 def damaged_parameters(tmp_path, change):
     """The known set with step_3_f left out, an unknown name added or rising_f given twice."""
     path = tmp_path / "bad.params"
-    model.write_parameters(path, KNOWN, "known set")
+    model.write_parameters(path, ALL, "known set")
     lines = path.read_text().splitlines()
     if change == "missing":
         lines = [line for line in lines if not line.startswith("step_3_f")]
@@ -97,7 +122,7 @@ def test_frequency_direction():
 def test_fit_recovers_parameters():
     table = tune_table(synthetic_rows(KNOWN, model.FIT_CODES))
     fitted = model.fit(table, 0.25e-9, 1.2)
-    assert list(fitted) == list(model.NAMES)
+    assert list(fitted) == list(model.FREQUENCY_NAMES)
     for name, value in KNOWN.items():
         assert fitted[name] == pytest.approx(value, rel=1e-6, abs=1e-21), name
 
@@ -153,8 +178,13 @@ def test_fit_garbled_table_fails(cases):
 
 def test_parameter_file_round_trip(tmp_path):
     path = tmp_path / "known.params"
-    model.write_parameters(path, KNOWN, "known set")
-    assert model.read_parameters(path) == pytest.approx(KNOWN, rel=1e-9)
+    model.write_parameters(path, ALL, "known set")
+    assert model.read_parameters(path) == pytest.approx(ALL, rel=1e-9)
+
+
+def test_parameter_file_needs_the_swing(tmp_path):
+    with pytest.raises(ValueError, match="missing"):
+        model.write_parameters(tmp_path / "short.params", KNOWN, "frequency alone")
 
 
 @pytest.mark.parametrize("change", ["missing", "unknown", "twice"])
@@ -193,14 +223,46 @@ def test_spice_number(text, value):
 
 def test_model_matches_python(tmp_path):
     path = tmp_path / "known.params"
-    model.write_parameters(path, KNOWN, "known set")
+    model.write_parameters(path, ALL, "known set")
     code, output = run_model(tmp_path, path)
     assert code == 0, output[-3000:]
     _, table = calibration.read_testbench(output)
     for index in range(64):
         for level in LEVELS:
-            expected = model.frequency(KNOWN, index, level)
+            expected = model.frequency(ALL, index, level)
             assert calibration.model_at(table, index, level) == pytest.approx(expected, rel=1e-8)
+
+    # Swing and the amplitude-mode frequency at the codes that the searches land on
+    searches = calibration.read_amplitude_searches(output)
+    for band, (amp, level, top, target, _) in searches.items():
+        assert level == pytest.approx(model.tank_swing(ALL, band, amp), rel=1e-5)
+        assert top == pytest.approx(model.tank_swing(ALL, band, 31), rel=1e-5)
+        assert target == 1.0
+    for word, landing in calibration.read_amplitude_calibrations(output).items():
+        assert landing["f_mid"] == pytest.approx(model.frequency(ALL, landing["band"], 0.6, landing["amp"]),
+                                                 rel=1e-8)
+
+
+def test_frequency_moves_with_the_swing():
+    # amp = 16 is the fitted frequency itself, other codes add the swing's capacitance
+    assert model.frequency(ALL, 20, 0.6, 16) == model.frequency(KNOWN, 20, 0.6)
+    change = (swing.swing_capacitance(ALL, 20, model.tank_swing(ALL, 20, 31))
+              - swing.swing_capacitance(ALL, 20, model.tank_swing(ALL, 20, 16)))
+    side = model.bank_capacitance(ALL, 20) + change
+    f = model.frequency(ALL, 20, 0.6, 31)
+    omega = 2 * math.pi * f
+    assert omega ** 2 * 0.25e-9 * (side + 0.18e-12 * (f / 10e9) ** 2) == pytest.approx(1.0, rel=1e-12)
+    assert change != 0
+
+
+def test_swing_capacitance_change_known():
+    # A code read 1 % low at amp 31 asks for about 2 % more capacitance a side
+    middle = model.frequency(KNOWN, 40, 0.6)
+    change = model.swing_capacitance_change(KNOWN, middle, 0.99 * middle)
+    side = model.side_capacitance(np.array([middle, 0.99 * middle]), 0.25e-9)
+    rising = 0.18e-12 * (np.array([middle, 0.99 * middle]) / 10e9) ** 2
+    assert change == pytest.approx((side[1] - rising[1]) - (side[0] - rising[0]), rel=1e-12)
+    assert change > 0
 
 
 @pytest.mark.parametrize("change, message", [("missing", "lacks step_3_f"), ("unknown", "unknown parameter step_6_f"),

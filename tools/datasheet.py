@@ -46,7 +46,8 @@ NOISE_FIGURES = (("noise_code", "Code nearest 11.8 GHz", "", ".0f"),
                  ("fm_dbc", "FM term at 1 MHz from the noise on vt", "dBc/Hz", ".1f"))
 
 # Parameter units of the model, by name ending, with the scale to the table's unit
-MODEL_UNITS = (("_f_v3", "fF/V3", 1e15), ("_f_v2", "fF/V2", 1e15), ("_f_v", "fF/V", 1e15),
+MODEL_UNITS = (("_a_v3", "mS/V2", 1e3), ("_a_v", "mS", 1e3), ("_a", "mA", 1e3),
+               ("_f_v3", "fF/V3", 1e15), ("_f_v2", "fF/V2", 1e15), ("_f_v", "fF/V", 1e15),
                ("_h", "nH", 1e9), ("_f", "fF", 1e15), ("_v", "V", 1.0), ("_s", "ns", 1e9))
 
 

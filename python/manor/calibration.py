@@ -5,6 +5,7 @@
 import math
 import re
 
+from manor import swing
 from manor.model import MARGIN_V
 from manor.tuning import LEVELS
 
@@ -31,6 +32,13 @@ RESULT = re.compile(r"calibration target (\d+) band (\d+) time_ns (\S+)")
 TIMEOUT = re.compile(r"timeout target (\d+) cycles (\d+)")
 ENTRY = re.compile(r"model code (\d+) vt (\S+) frequency (\S+)")
 END = "end of table"
+
+AMPLITUDE_RESULT = re.compile(r"amplitude calibration target (\d+) band (\d+) amp (\d+) time_ns (\S+) "
+                              r"f_low (\S+) f_mid (\S+) f_high (\S+) swing (\S+)")
+SEARCH = re.compile(r"amplitude search band (\d+) amp (\d+) swing (\S+) top_swing (\S+) target (\S+) "
+                    r"time_ns (\S+)")
+SEARCH_TIMEOUT = re.compile(r"timeout band (\d+) cycles (\d+)")
+SEARCHES_END = "end of searches"
 
 
 def target_word(ghz):
@@ -71,7 +79,7 @@ def read_testbench(text):
     """
     landings, table, ended = {}, {}, False
     for line in map(str.strip, text.splitlines()):
-        if line.startswith("timeout"):
+        if line.startswith("timeout target"):
             word, cycles = _parse(TIMEOUT, line)
             raise ValueError(f"target {word} did not finish within {cycles} reference cycles")
         if line.startswith("calibration"):
@@ -100,6 +108,53 @@ def read_testbench(text):
     if not all(map(math.isfinite, values)) or min(f for levels in table.values() for f in levels.values()) <= 0:
         raise ValueError("a testbench value is not a positive finite number")
     return landings, table
+
+
+def _finite(values, what):
+    if not all(map(math.isfinite, values)) or min(values) < 0:
+        raise ValueError(f"{what}: a value is not a finite number of 0 or more")
+
+
+def read_amplitude_calibrations(text):
+    """{target word: row} of the amplitude-mode calibrations; every target exactly once."""
+    landings = {}
+    for line in map(str.strip, text.splitlines()):
+        if not line.startswith("amplitude calibration"):
+            continue
+        word, band, amp, *values = _parse(AMPLITUDE_RESULT, line)
+        if int(word) in landings:
+            raise ValueError(f"amplitude-mode target {word} reported twice")
+        values = [float(value) for value in values]
+        _finite(values, f"amplitude-mode target {word}")
+        landings[int(word)] = dict(zip(("band", "amp", "time_ns", "f_low", "f_mid", "f_high", "swing"),
+                                       [int(band), int(amp), *values]))
+    words = sorted(target_word(ghz) for ghz in TARGETS_GHZ)
+    if sorted(landings) != words:
+        raise ValueError(f"amplitude-mode targets {sorted(landings)} finished, expected {words}")
+    return landings
+
+
+def read_amplitude_searches(text):
+    """{band: (amp, swing_v, top_swing_v, target_v, time_ns)} of the search alone at every band code."""
+    searches, ended = {}, False
+    for line in map(str.strip, text.splitlines()):
+        if line.startswith("timeout band"):
+            band, cycles = _parse(SEARCH_TIMEOUT, line)
+            raise ValueError(f"the amplitude search at band code {band} did not finish within {cycles} cycles")
+        if line.startswith("amplitude search"):
+            band, amp, *values = _parse(SEARCH, line)
+            if int(band) in searches:
+                raise ValueError(f"band code {band} searched twice")
+            values = [float(value) for value in values]
+            _finite(values, f"amplitude search at band code {band}")
+            searches[int(band)] = (int(amp), *values)
+        elif line == SEARCHES_END:
+            ended = True
+    if not ended:
+        raise ValueError("the amplitude searches have no end line")
+    if sorted(searches) != list(range(CODES)):
+        raise ValueError(f"amplitude searches at band codes {sorted(searches)}, expected 0 to {CODES - 1}")
+    return searches
 
 
 def model_at(table, code, vt):
@@ -159,4 +214,42 @@ def figures(rows, model, transistors, fit_codes):
         "error_before_mhz": worst(row["error_before_mhz"] for row in rows),
         "error_after_mhz": worst(row["error_after_mhz"] for row in rows),
         "fit_residual_pct": agreement_pct(model, transistors, fit_codes),
+    }
+
+
+def amplitude_rows(landings, table, supply_v):
+    """One row of COLUMNS a target in amplitude mode, the fine range taken at the landing amplitude code."""
+    mid = supply_v / 2
+    rows = []
+    for ghz in TARGETS_GHZ:
+        word = target_word(ghz)
+        landing = landings[word]
+        target_hz = word * 10e6
+        ends = sorted((landing["f_low"], landing["f_high"]))
+        before = model_at(table, MIDDLE_CODE, mid)
+        rows.append({
+            "target_ghz": target_hz / 1e9, "target_word": word, "landing_code": landing["band"],
+            "best_code": nearest_code(table, target_hz, mid),
+            "f_code32_ghz": before / 1e9, "f_landing_ghz": landing["f_mid"] / 1e9,
+            "error_before_mhz": abs(before - target_hz) / 1e6,
+            "error_after_mhz": abs(landing["f_mid"] - target_hz) / 1e6,
+            "fine_low_ghz": ends[0] / 1e9, "fine_high_ghz": ends[1] / 1e9, "time_us": landing["time_ns"] / 1e3,
+            "amp": landing["amp"], "swing_v": landing["swing"],
+        })
+    return rows
+
+
+def amplitude_figures(rows, searches):
+    """The amplitude mode's figures from its target rows and the searches at every band code."""
+    landing = [level for _, level, _, _, _ in searches.values()]
+    return {
+        "amp_code_error": worst(abs(row["landing_code"] - row["best_code"]) for row in rows),
+        "amp_time_us": worst(row["time_us"] for row in rows),
+        "amp_contain_misses": sum(not row["fine_low_ghz"] <= row["target_ghz"] <= row["fine_high_ghz"]
+                                  for row in rows),
+        "swing_errors": sum(swing.landing_error(amp, level, top, target)
+                            for amp, level, top, target, _ in searches.values()),
+        "swing_landing_min_v": min(landing),
+        "swing_landing_max_v": worst(landing),
+        "amp_search_time_us": worst(time / 1e3 for *_, time in searches.values()),
     }

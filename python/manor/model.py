@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from manor import swing
 from manor.tuning import LEVELS, frequency_at
 
 REFERENCE_HZ = 10e9
@@ -17,8 +18,9 @@ VARACTOR_CODES = (32,)
 STARTUP_S = 50e-9
 MARGIN_V = 0.2
 
-NAMES = ("inductance_h", "zero_code_f", *(f"step_{bit}_f" for bit in range(BITS)), "rising_f",
-         "varactor_1_f_v", "varactor_2_f_v2", "varactor_3_f_v3", "supply_v", "startup_s")
+FREQUENCY_NAMES = ("inductance_h", "zero_code_f", *(f"step_{bit}_f" for bit in range(BITS)), "rising_f",
+                   "varactor_1_f_v", "varactor_2_f_v2", "varactor_3_f_v3", "supply_v", "startup_s")
+NAMES = FREQUENCY_NAMES + swing.NAMES
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 
@@ -48,14 +50,36 @@ def varactor_capacitance(parameters, vt):
     return x * (parameters["varactor_1_f_v"] + x * (parameters["varactor_2_f_v2"] + x * parameters["varactor_3_f_v3"]))
 
 
-def frequency(parameters, code, vt):
-    """Frequency in Hz from w^2 L (C + Cr (f / 10 GHz)^2) = 1, as the SystemVerilog model takes it."""
-    lc = parameters["inductance_h"] * (bank_capacitance(parameters, code) + varactor_capacitance(parameters, vt))
+def frequency(parameters, code, vt, amp=swing.AMP_MIDDLE):
+    """Frequency in Hz from w^2 L (C + Cr (f / 10 GHz)^2) = 1, as the SystemVerilog model takes it.
+
+    At an amplitude code other than 16 the swing's own capacitance moves C
+    by its change from the swing at amp = 16.
+    """
+    capacitance = bank_capacitance(parameters, code) + varactor_capacitance(parameters, vt)
+    if amp != swing.AMP_MIDDLE:
+        capacitance += (swing.swing_capacitance(parameters, code, tank_swing(parameters, code, amp))
+                        - swing.swing_capacitance(parameters, code, tank_swing(parameters, code, swing.AMP_MIDDLE)))
+    lc = parameters["inductance_h"] * capacitance
     quartic = parameters["inductance_h"] * parameters["rising_f"] / (2 * math.pi * REFERENCE_HZ) ** 2
     if lc <= 0:
         raise ValueError(f"tank capacitance at code {code}, {vt:.4f} V is not positive")
     omega_squared = 2.0 / (lc + math.sqrt(lc * lc + 4.0 * quartic))
     return math.sqrt(omega_squared) / (2 * math.pi)
+
+
+def swing_capacitance_change(parameters, middle_hz, frequency_hz):
+    """Capacitance a side that moves a code from middle_hz at amp = 16 to frequency_hz, rising term taken out."""
+    def side(f):
+        return (side_capacitance(f, parameters["inductance_h"])
+                - parameters["rising_f"] * (f / REFERENCE_HZ) ** 2)
+    return float(side(frequency_hz) - side(middle_hz))
+
+
+def tank_swing(parameters, code, amp):
+    """Peak differential swing at a band and amplitude code, vtune parked at mid-rail."""
+    middle = frequency(parameters, code, parameters["supply_v"] / 2)
+    return swing.steady_swing(parameters, code, middle, swing.tail_current(parameters, amp))
 
 
 # ------------------------------------------------------------------------------
@@ -138,7 +162,7 @@ def fit(table, inductance_h, supply_v, codes=FIT_CODES, varactor_codes=VARACTOR_
     parameters |= {f"step_{bit}_f": steps[bit] for bit in range(BITS)}
     parameters |= {"rising_f": rising, "varactor_1_f_v": cubic[0], "varactor_2_f_v2": cubic[1],
                    "varactor_3_f_v3": cubic[2], "supply_v": supply_v, "startup_s": STARTUP_S}
-    return {name: float(parameters[name]) for name in NAMES}
+    return {name: float(parameters[name]) for name in FREQUENCY_NAMES}
 
 
 def residuals_pct(parameters, table, codes):
