@@ -626,3 +626,82 @@ rows (tune, tune_top, steps, noise, startup and power) fill the 8 cores for
 12 to 13 min before the three whole-circuit runs of 12 to 14 min start. A
 cut of either part is the next step if a CI run goes over the limit.
 
+
+73. Swing runs from an included control block
+---------------------------------------------
+
+The first swing runs looped over (band, amp) points in a control block of an
+included file whose first line was ``.control``. ngspice read the list of
+points but ran none of the loop's passes, so the deck ended with no
+transient. The same block with a comment line first ran. The cal bench now
+writes the alter, tran and wrdata lines of every point into its generated
+deck, which also lets each point start from a kick of its own.
+
+74. Swing windows of 0.2 ns
+---------------------------
+
+The first cal bench with swing runs read five windows of 0.2 ns after 3 ns
+of settling. Code 0 runs at 9.0 GHz, so a window held one rising crossing
+and the frequency reader stopped the bench. The windows are 0.3 ns, at
+least two periods at code 0, and a swing run takes 4.5 ns.
+
+75. Forms of the swing model
+----------------------------
+
+Runs at codes 0, 32 and 63 with amp = 0, 8, 16, 24 and 31 at typ gave the
+shapes that the model must follow. The swing rises with the tail current
+by less than in proportion at code 63 (0.64 V at amp 0 to 1.35 V at amp
+31), and at code 0 it bends down to the start-up limit (0.35 V at amp 8,
+no oscillation at amp 0). Three forms were tried before the one kept.
+A tank conductance with one weight a band bit, like the frequency model's
+capacitance, matched the bit codes but missed code 31 by 4.9 % and code 11
+by 3.4 %, because codes 31 and 32 switch nearly the same units and still
+differ by 2.3 % in swing. A linear fit of the conductance to
+I / (V + sqrt(I) / gamma) drove gamma to the end of its range and gave a
+negative triode term, 22 % off at code 63 and amp 31. A conductance from
+the coil's loss (1/f^2) and the units' loss (f^2) with a voltage limit
+V / sqrt(1 + (V / VL)^2) gave 1.3 % rms but 3.3 % at code 63, because the
+limit bends too early. The form kept adds the pair's triode loss as
+lambda V^2 to the tank's conductance, V (G + lambda V^2) =
+I sqrt(1 - G / gm), which gave 1.0 % rms and at most 2.2 % on the same
+runs.
+
+76. Frequency moves with the amplitude code
+-------------------------------------------
+
+The same runs showed the carrier moving with the tail current: code 63
+falls from 12.22 GHz at amp 0 to 11.91 GHz at amp 31 (2.6 %), code 32
+rises from 10.30 to 10.37 GHz up to amp 16 and falls back to 10.30 GHz at
+amp 31, and code 0 rises by 0.5 % from amp 8 to amp 24. The fitted model
+at amp = 16 alone would have placed the fine range of a code calibrated at
+amp 31 up to 1.7 steps too high. The model now adds a capacitance
+quadratic in the swing, with its own coefficients for the units switched
+on and off, fitted from the swing runs' frequencies against amp = 16. It
+agrees with the three held-out points within 0.09 % at every corner.
+
+77. Fine range in amplitude mode at fast
+----------------------------------------
+
+The band search runs at amp = 16 and the amplitude search moves the tail
+afterwards, so the landing code's frequency moves by the swing's
+capacitance. At fast the model moves code 26 by -0.9 % from amp 16 to
+amp 31, and 10.36 GHz lies 37 MHz above the fine range of code 26 at
+amp 31, and 10.6 GHz 20 MHz above that of code 32 at amp 29
+(amp_contain_misses = 2). Typ and slow keep every target inside, by at
+least 4 MHz. With the landing taken as the model's nearest code, a band
+search at the top code or at the amplitude that code 32 asks for moves the
+miss to the top targets (11.8 GHz 57 MHz outside at typ, 93 MHz at slow).
+A band decision taken at the landing amplitude code
+needs one more count window, 6.6 us, which puts a calibration that ends at
+code 0 over the 50 us of the specification. The row stands unmet.
+
+78. Phase-noise gain of the amplitude mode at code 0
+----------------------------------------------------
+
+At code 0 the DAC's top (amp 31) raises the tail current by 1.43 times and
+the swing from 0.51 to 0.76 V at typ, so the signal power rises by 3.4 dB.
+The noise factor of the pair and tail rises with the current as well, from
+3.6 to 4.2 at typ, and the Leeson estimate gains 2.7 dB at typ, 3.1 dB at
+slow and 2.4 dB at fast, against the 3 dB of the amp_phase_noise_gain row.
+The row stands unmet at typ and fast until the DAC's top gives more
+current.
