@@ -10,6 +10,11 @@ module logic_tb;
     localparam real COUNT_HZ   = 10.0e6;
     localparam int  MAX_WINDOWS = 8;
 
+    // The recount window opens this many reference cycles after amp_done, and
+    // done follows its close by this many plus one a code moved
+    localparam int  RECOUNT_CYCLES = 5;
+    localparam int  ADJUST_CYCLES  = 4;
+
     // The model parks the varactor at half of its supply, 1.2 V in model/typical.params
     localparam real PARKED = 0.6;
 
@@ -50,6 +55,8 @@ module logic_tb;
     int failures = 0;
     int checks   = 0;
     int runs     = 0;
+    int moves_up   = 0;
+    int moves_down = 0;
 
     // A condition that is X or Z counts as a failure
     task automatic check(input logic condition, input string message);
@@ -64,8 +71,8 @@ module logic_tb;
     // Model's own figures
     // ------------------------------------------------------------------------------
 
-    function automatic real counts_at(input int code);
-        return vco.frequency(6'(code), PARKED, 5'd16) / COUNT_HZ;
+    function automatic real counts_at(input int code, input int amplitude = 16);
+        return vco.frequency(6'(code), PARKED, 5'(amplitude)) / COUNT_HZ;
     endfunction
 
     // Comparator reading of a code at a band, the model's or the stuck level
@@ -82,18 +89,18 @@ module logic_tb;
         return 31;
     endfunction
 
-    function automatic real distance(input int code, input int goal);
+    function automatic real distance(input int code, input int goal, input int amplitude = 16);
         real offset;
-        offset = counts_at(code) - goal;
+        offset = counts_at(code, amplitude) - goal;
         return offset < 0.0 ? -offset : offset;
     endfunction
 
-    // Nearest code by frequency, the lower one on a tie
-    function automatic int best_code(input int goal);
+    // Nearest code by frequency at an amplitude code, the lower one on a tie
+    function automatic int best_code(input int goal, input int amplitude = 16);
         int best;
         best = 0;
         for (int code = 1; code < 64; code++)
-            if (distance(code, goal) < distance(best, goal)) best = code;
+            if (distance(code, goal, amplitude) < distance(best, goal, amplitude)) best = code;
         return best;
     endfunction
 
@@ -193,12 +200,17 @@ module logic_tb;
 
     int expected_codes [MAX_WINDOWS];
     int expected_windows;
+    int expected_landing;
     int expected_final;
 
-    task automatic apply_rules(input int goal, input logic mode);
-        int   code, value;
+    // The band search, then in amplitude mode with normal windows a recount
+    // of the landing code at the final amplitude code, from which the code
+    // moves by round((goal - count) / step). The step is the difference of
+    // the last two band windows' counts.
+    task automatic apply_rules(input int goal, input logic mode, input logic amplitude);
+        int   code, value, last, previous, step, offset;
         int   kept_code, kept_value, cleared_code, cleared_value;
-        logic kept_valid, cleared_valid;
+        logic kept_valid, cleared_valid, recount;
 
         code          = 0;
         kept_code     = 0;
@@ -207,15 +219,20 @@ module logic_tb;
         cleared_value = 0;
         kept_valid    = 1'b0;
         cleared_valid = 1'b0;
+        recount       = amplitude && !mode;
+        last          = 0;
+        previous      = 0;
         expected_windows = 0;
 
         for (int k = 5; k >= -1; k--) begin
             int tried;
-            if (k < 0 && kept_valid) break;
+            if (k < 0 && (kept_valid || recount)) break;
             tried = (k < 0) ? 0 : code | (1 << k);
             expected_codes[expected_windows] = tried;
             value = (expected_windows < windows && expected_windows < MAX_WINDOWS)
                     ? window_count[expected_windows] << (mode ? 6 : 0) : 0;
+            previous = last;
+            last     = value;
             expected_windows++;
             if (value <= goal) begin
                 code       = tried;
@@ -237,6 +254,24 @@ module logic_tb;
             expected_final = cleared_code;
         else
             expected_final = kept_code;
+        expected_landing = expected_final;
+
+        if (recount) begin
+            expected_codes[expected_windows] = expected_landing;
+            value = (expected_windows < windows && expected_windows < MAX_WINDOWS)
+                    ? window_count[expected_windows] : 0;
+            expected_windows++;
+            step   = last > previous ? last - previous : previous - last;
+            offset = goal - value;
+            while (step > 0 && 2 * offset > step && expected_final < 63) begin
+                expected_final++;
+                offset -= step;
+            end
+            while (step > 0 && 2 * offset < -step && expected_final > 0) begin
+                expected_final--;
+                offset += step;
+            end
+        end
     endtask
 
     // ------------------------------------------------------------------------------
@@ -282,9 +317,13 @@ module logic_tb;
         span = REF_PERIOD * (mode ? 4 : 256);
         check(windows <= MAX_WINDOWS, $sformatf("%s: %0d windows", name, windows));
 
+        apply_rules(goal, mode, amplitude);
         for (int i = 0; i < windows && i < MAX_WINDOWS; i++) begin
+            int level;
+            level = (amplitude && !mode && i == expected_windows - 1) ? amp : 16;
             check(window_read[i], $sformatf("%s: window %0d was never read", name, i));
-            check(window_amp[i] == 16, $sformatf("%s: window %0d at amp %0d", name, i, window_amp[i]));
+            check(window_amp[i] == level, $sformatf("%s: window %0d at amp %0d, not %0d", name, i, window_amp[i],
+                                                    level));
             check(window_close[i] - window_open[i] == span,
                   $sformatf("%s: window %0d lasted %0.3f ns", name, i, window_close[i] - window_open[i]));
             if (window_stopped[i]) begin
@@ -292,7 +331,7 @@ module logic_tb;
                       $sformatf("%s: window %0d with div64 stopped read %0d, not 0", name, i,
                                 window_count[i]));
             end else begin
-                check(window_carrier[i] == vco.frequency(6'(window_code[i]), PARKED, 5'd16),
+                check(window_carrier[i] == vco.frequency(6'(window_code[i]), PARKED, 5'(window_amp[i])),
                       $sformatf("%s: window %0d carrier %0.6e Hz, not the parked model", name, i,
                                 window_carrier[i]));
                 ideal = window_carrier[i] * span * 1.0e-9 / 64.0;
@@ -302,7 +341,6 @@ module logic_tb;
             end
         end
 
-        apply_rules(goal, mode);
         check(windows == expected_windows,
               $sformatf("%s: %0d windows, the rules give %0d", name, windows, expected_windows));
         for (int i = 0; i < expected_windows && i < windows; i++)
@@ -317,20 +355,21 @@ module logic_tb;
         check(done_time >= 0.0 && (done_time - en_time) / 1000.0 <= limit,
               $sformatf("%s: calibration took %0.3f us", name, (done_time - en_time) / 1000.0));
         if (amplitude)
-            judge_amplitude(name);
+            judge_amplitude(name, mode);
         else
             check(amp == 16 && decisions == 0 && amp_start_time < 0.0 && !dut.amp_done,
                   $sformatf("%s: amp=%0d with amp_en low", name, amp));
 
         // Each of the two counts compared at the end can be one count off (64 in
         // test mode), so the landing code may miss the best by just under two.
-        best = best_code(goal);
+        // In amplitude mode the best is taken at the final amplitude code.
+        best = best_code(goal, amp);
         if (live) begin
             real allowed;
             allowed = mode ? 128.0 : 2.0;
-            check(distance(band, goal) - distance(best, goal) < allowed,
+            check(distance(band, goal, amp) - distance(best, goal, amp) < allowed,
                   $sformatf("%s: code %0d is %0.2f counts off, best code %0d is %0.2f", name, band,
-                            distance(band, goal), best, distance(best, goal)));
+                            distance(band, goal, amp), best, distance(best, goal, amp)));
             if (!mode)
                 check(int'(band) >= best - 1 && int'(band) <= best + 1,
                       $sformatf("%s: code %0d, best code %0d", name, band, best));
@@ -348,22 +387,25 @@ module logic_tb;
                  name, goal, mode, amplitude, windows, band, best, amp, (done_time - en_time) / 1000.0);
     endtask
 
-    // Each decision against the model's swing and target at the final band,
-    // the landing code, done one cycle after amp_done, and the search's time
-    task automatic judge_amplitude(input string name);
+    // Each decision against the model's swing and target at the band search's
+    // landing code, the amplitude code it lands on, the recount's place after
+    // amp_done, and the search's time
+    task automatic judge_amplitude(input string name, input logic mode);
         int code;
+        int landing;
+        landing = expected_landing;
         check(decisions == 5, $sformatf("%s: %0d amplitude decisions", name, decisions));
         code = 16;
         for (int decision = 0; decision < 5 && decision < decisions; decision++) begin
             int   bit_index;
             logic reading;
             bit_index = 4 - decision;
-            reading   = reads_above(band, code);
+            reading   = reads_above(landing, code);
             check(tried[decision] == code, $sformatf("%s: decision %0d at amp %0d, the rules give %0d", name,
                                                      decision, tried[decision], code));
             check(sampled[decision] === reading,
                   $sformatf("%s: decision %0d at amp %0d read above=%b, swing %0.4f V against %0.4f V", name,
-                            decision, code, sampled[decision], vco.tank_swing(band, 5'(code)),
+                            decision, code, sampled[decision], vco.tank_swing(6'(landing), 5'(code)),
                             vco.target_swing));
             if (reading) code &= ~(1 << bit_index);
             if (bit_index > 0) code |= 1 << (bit_index - 1);
@@ -375,11 +417,20 @@ module logic_tb;
                       $sformatf("%s: decision %0d came %0.1f ns after the one before", name, decision,
                                 decided_at[decision] - decided_at[decision - 1]));
         end
-        check(amp == code && amp == landing_code(band),
+        check(amp == code && amp == landing_code(landing),
               $sformatf("%s: landed on amp %0d, the rules give %0d, the model's lowest code above is %0d", name,
-                        amp, code, landing_code(band)));
-        check(amp_done_time > amp_start_time && done_time - amp_done_time == REF_PERIOD,
-              $sformatf("%s: done %0.1f ns after amp_done", name, done_time - amp_done_time));
+                        amp, code, landing_code(landing)));
+        if (band > landing) moves_up++;
+        if (band < landing) moves_down++;
+        if (mode)
+            check(amp_done_time > amp_start_time && done_time - amp_done_time == REF_PERIOD,
+                  $sformatf("%s: done %0.1f ns after amp_done", name, done_time - amp_done_time));
+        else
+            check(amp_done_time > amp_start_time
+                  && window_open[windows - 1] - amp_done_time == RECOUNT_CYCLES * REF_PERIOD
+                  && done_time - window_close[windows - 1] == (ADJUST_CYCLES + (band > landing ? band - landing : landing - band)) * REF_PERIOD,
+                  $sformatf("%s: recount window %0.1f ns after amp_done, done %0.1f ns after it", name,
+                            window_open[windows - 1] - amp_done_time, done_time - window_close[windows - 1]));
         check(amp_done_time - amp_start_time <= 27.0 * REF_PERIOD,
               $sformatf("%s: amplitude search took %0.1f ns", name, amp_done_time - amp_start_time));
     endtask
@@ -508,6 +559,18 @@ module logic_tb;
         run_case(2047, 1'b0, "amplitude target 2047", 1'b1);
         for (goal = bottom - 20; goal <= top + 20; goal += 37)
             run_case(goal, 1'b1, $sformatf("amplitude test sweep %0d", goal), 1'b1);
+        for (goal = bottom - 10; goal <= top + 10; goal += 13)
+            run_case(goal, 1'b0, $sformatf("amplitude sweep %0d", goal), 1'b1);
+        check(moves_up > 0 && moves_down > 0,
+              $sformatf("the recount moved the code up %0d times and down %0d times", moves_up, moves_down));
+
+        // div64 stopped reads a step of 0, which leaves the code alone
+        stop_low = 1'b1;
+        start(1000, 1'b0, 1'b1);
+        wait_done(1'b0, "amplitude, div64 stopped low");
+        judge(1000, 1'b0, 1'b0, "amplitude, div64 stopped low");
+        check(band == 6'd63, "amplitude with div64 stopped low did not end at code 63");
+        stop_low = 1'b0;
 
         // amp_en changed between runs, the same target each time
         for (int i = 0; i < 4; i++)

@@ -31,6 +31,7 @@ module manor_cal (
         READ,
         DECIDE,
         AMPLITUDE,
+        ADJUST,
         FINISHED
     } state_t;
 
@@ -109,6 +110,10 @@ module manor_cal (
     logic [17:0] cleared_value;
     logic        kept_valid;
     logic        cleared_valid;
+    logic        recount;
+    logic [11:0] last_count;
+    logic [11:0] previous_count;
+    logic signed [13:0] offset;
 
     logic [7:0]  window_last;
     logic [17:0] value;
@@ -123,11 +128,24 @@ module manor_cal (
     logic [18:0] cleared_distance;
     logic [5:0]  nearest;
     logic [5:0]  bit_mask;
+    logic        recount_mode;
+    logic [11:0] step;
+    logic signed [14:0] span;
+    logic signed [14:0] twice_offset;
 
     assign window_last = test_mode ? 8'd3 : 8'd255;
     assign value       = test_mode ? {captured, 6'b0} : {6'b0, captured};
     assign above       = value > {7'b0, target_count};
     assign bit_mask    = 6'b1 << bit_index;
+
+    // One band step in counts, from the last two windows of the band search,
+    // which are always at neighbouring codes. A step of 0 (div64 stopped)
+    // leaves the code where it is.
+    assign recount_mode = amp_mode && !test_mode;
+    assign step         = last_count > previous_count ? last_count - previous_count
+                                                      : previous_count - last_count;
+    assign span         = step == '0 ? 15'sh3fff : $signed({3'b0, step});
+    assign twice_offset = {offset, 1'b0};
 
     // Outcome of the window just read
     always_comb begin
@@ -171,26 +189,30 @@ module manor_cal (
 
     always_ff @(posedge ref_clk or negedge ref_reset_n)
         if (!ref_reset_n) begin
-            state         <= SAMPLE;
-            timer         <= '0;
-            test_mode     <= 1'b0;
-            amp_mode      <= 1'b0;
-            target_count  <= '0;
-            bit_index     <= 3'd5;
-            zero_window   <= 1'b0;
-            captured      <= '0;
-            started_seen  <= 1'b0;
-            kept_code     <= '0;
-            cleared_code  <= '0;
-            kept_value    <= '0;
-            cleared_value <= '0;
-            kept_valid    <= 1'b0;
-            cleared_valid <= 1'b0;
-            band          <= 6'd32;
-            park          <= 1'b1;
-            done          <= 1'b0;
-            gate          <= 1'b0;
-            amp_start     <= 1'b0;
+            state          <= SAMPLE;
+            timer          <= '0;
+            test_mode      <= 1'b0;
+            amp_mode       <= 1'b0;
+            target_count   <= '0;
+            bit_index      <= 3'd5;
+            zero_window    <= 1'b0;
+            captured       <= '0;
+            started_seen   <= 1'b0;
+            kept_code      <= '0;
+            cleared_code   <= '0;
+            kept_value     <= '0;
+            cleared_value  <= '0;
+            kept_valid     <= 1'b0;
+            cleared_valid  <= 1'b0;
+            recount        <= 1'b0;
+            last_count     <= '0;
+            previous_count <= '0;
+            offset         <= '0;
+            band           <= 6'd32;
+            park           <= 1'b1;
+            done           <= 1'b0;
+            gate           <= 1'b0;
+            amp_start      <= 1'b0;
         end else begin
             timer <= timer + 8'd1;
             case (state)
@@ -225,38 +247,69 @@ module manor_cal (
                     end
 
                 DECIDE: begin
-                    timer         <= '0;
-                    kept_code     <= next_kept_code;
-                    kept_value    <= next_kept_value;
-                    kept_valid    <= next_kept_valid;
-                    cleared_code  <= next_cleared_code;
-                    cleared_value <= next_cleared_value;
-                    cleared_valid <= next_cleared_valid;
-                    if (zero_window || (bit_index == 3'd0 && next_kept_valid)) begin
-                        band <= nearest;
-                        if (amp_mode) begin
-                            amp_start <= 1'b1;
-                            state     <= AMPLITUDE;
-                        end else begin
-                            park  <= 1'b0;
-                            done  <= 1'b1;
-                            state <= FINISHED;
-                        end
-                    end else if (bit_index == 3'd0) begin
-                        // Every bit cleared, so code 0 gets a window of its own
-                        band        <= 6'd0;
-                        zero_window <= 1'b1;
-                        state       <= SETTLE;
+                    timer <= '0;
+                    if (recount) begin
+                        offset <= $signed({3'b0, target_count}) - $signed({2'b0, captured});
+                        state  <= ADJUST;
                     end else begin
-                        band      <= (above ? band & ~bit_mask : band) | (bit_mask >> 1);
-                        bit_index <= bit_index - 3'd1;
-                        state     <= SETTLE;
+                        kept_code      <= next_kept_code;
+                        kept_value     <= next_kept_value;
+                        kept_valid     <= next_kept_valid;
+                        cleared_code   <= next_cleared_code;
+                        cleared_value  <= next_cleared_value;
+                        cleared_valid  <= next_cleared_valid;
+                        last_count     <= captured;
+                        previous_count <= last_count;
+                        // With a recount to come, a target below code 1 is
+                        // left to it rather than given a window at code 0
+                        if (zero_window || (bit_index == 3'd0 && (next_kept_valid || recount_mode))) begin
+                            band <= nearest;
+                            if (amp_mode) begin
+                                amp_start <= 1'b1;
+                                state     <= AMPLITUDE;
+                            end else begin
+                                park  <= 1'b0;
+                                done  <= 1'b1;
+                                state <= FINISHED;
+                            end
+                        end else if (bit_index == 3'd0) begin
+                            // Every bit cleared, so code 0 gets a window of its own
+                            band        <= 6'd0;
+                            zero_window <= 1'b1;
+                            state       <= SETTLE;
+                        end else begin
+                            band      <= (above ? band & ~bit_mask : band) | (bit_mask >> 1);
+                            bit_index <= bit_index - 3'd1;
+                            state     <= SETTLE;
+                        end
                     end
                 end
 
-                // vtune stays parked while the amplitude search reads the swing
+                // vtune stays parked while the amplitude search reads the
+                // swing. The new tail current pulls the landing code's
+                // frequency, so a normal-mode search counts that code once
+                // more at the final amplitude code.
                 AMPLITUDE:
-                    if (amp_done) begin
+                    if (amp_done && recount_mode) begin
+                        timer   <= '0;
+                        recount <= 1'b1;
+                        state   <= SETTLE;
+                    end else if (amp_done) begin
+                        park  <= 1'b0;
+                        done  <= 1'b1;
+                        state <= FINISHED;
+                    end
+
+                // Moves the landing code by round((target - count) / step),
+                // one code a cycle, and stays on a tie
+                ADJUST:
+                    if (twice_offset > span && band != 6'd63) begin
+                        band   <= band + 6'd1;
+                        offset <= offset - $signed(span[13:0]);
+                    end else if (twice_offset < -span && band != 6'd0) begin
+                        band   <= band - 6'd1;
+                        offset <= offset + $signed(span[13:0]);
+                    end else begin
                         park  <= 1'b0;
                         done  <= 1'b1;
                         state <= FINISHED;
