@@ -610,6 +610,17 @@ module logic_tb;
         wait_done(1'b1, "amp_en low after en drop");
         judge(990, 1'b1, 1'b1, "amp_en low after en drop");
 
+        // en dropped inside the recount window, then a normal-mode search
+        start(1036, 1'b0, 1'b1);
+        wait (dut.amp_done && gate);
+        #(REF_PERIOD * 20);
+        check(!done && park && gate, "recount window not under way when en dropped");
+        disable_logic();
+        #100;
+        en = 1'b1;
+        wait_done(1'b0, "amplitude restart after a dropped recount");
+        judge(1036, 1'b0, 1'b1, "amplitude restart after a dropped recount");
+
         // Comparator held high lands on code 1, held low on the top code
         stuck = 1'b1;
         stuck_level = 1'b1;

@@ -33,6 +33,11 @@ module manor_cal_tb;
     int unknown_outputs = 0;
     int table_kind      = EXACT_NORMAL;
 
+    // Count added to every normal window once amp_done is high, as the new
+    // tail current pulls the tank, and a carrier that stops altogether
+    int   pull    = 0;
+    logic stopped = 1'b0;
+
     manor_cal dut (.*);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
@@ -59,7 +64,7 @@ module manor_cal_tb;
 
     function automatic real div64_period(input int code);
         case (table_kind)
-            EXACT_NORMAL: return NORMAL_SPAN / exact_count(code, EXACT_NORMAL);
+            EXACT_NORMAL: return NORMAL_SPAN / (exact_count(code, EXACT_NORMAL) + (amp_done ? pull : 0));
             EXACT_TEST:   return TEST_SPAN / exact_count(code, EXACT_TEST);
             default:      return 64.0e9 / tank_hz(code);
         endcase
@@ -67,7 +72,10 @@ module manor_cal_tb;
 
     initial begin
         #3.7;
-        forever #(div64_period(band) / 2) div64 = ~div64;
+        forever begin
+            wait (!stopped);
+            #(div64_period(band) / 2) div64 = ~div64;
+        end
     end
 
     // ------------------------------------------------------------------------------
@@ -130,8 +138,13 @@ module manor_cal_tb;
     int expected_codes[0:6];
     int expected_windows;
     int expected_final;
+    int last_value;
+    int previous_value;
+    int moves_up   = 0;
+    int moves_down = 0;
 
-    task automatic reference_search(input int goal, input logic mode, input int kind);
+    // With a recount to come the search never gives code 0 a window of its own
+    task automatic reference_search(input int goal, input logic mode, input int kind, input logic recount = 1'b0);
         int code, value, shift;
         int kept_code, kept_value, cleared_code, cleared_value;
         logic kept_valid, cleared_valid;
@@ -141,12 +154,16 @@ module manor_cal_tb;
         kept_valid = 0;
         cleared_valid = 0;
         expected_windows = 0;
+        last_value = 0;
+        previous_value = 0;
         for (int k = 5; k >= -1; k--) begin
             int tried;
-            if (k < 0 && kept_valid) break;
+            if (k < 0 && (kept_valid || recount)) break;
             tried = (k < 0) ? 0 : code | (1 << k);
             expected_codes[expected_windows++] = tried;
-            value = exact_count(tried, kind) << shift;
+            value = stopped ? 0 : exact_count(tried, kind) << shift;
+            previous_value = last_value;
+            last_value     = value;
             if (value <= goal) begin
                 code = tried;
                 kept_code = tried;
@@ -168,6 +185,23 @@ module manor_cal_tb;
         else
             expected_final = kept_code;
     endtask
+
+    // Recount rule: round((goal - count) / step) codes from the landing code,
+    // staying on a tie and at either end, and nowhere for a step of 0
+    function automatic int recount_code(input int landing, input int goal, input int count, input int step);
+        int code, offset;
+        code   = landing;
+        offset = goal - count;
+        while (step > 0 && 2 * offset > step && code < 63) begin
+            code++;
+            offset -= step;
+        end
+        while (step > 0 && 2 * offset < -step && code > 0) begin
+            code--;
+            offset += step;
+        end
+        return code;
+    endfunction
 
     // Nearest code by count, lower code on a tie, for the strictly rising table
     function automatic int nearest_code(input int goal, input int kind);
@@ -295,11 +329,15 @@ module manor_cal_tb;
     endtask
 
     // Band search as today, then the handshake: amp_start rises with the
-    // final band, park and done hold until amp_done, and done follows it by
-    // one reference cycle
+    // final band and park and done hold until amp_done. In test mode done
+    // follows amp_done by one reference cycle. In normal mode the landing
+    // code is counted once more 5 cycles after amp_done, and done follows
+    // the recount's close by 4 cycles and one for each code moved.
     task automatic amplitude_case(input int goal, input logic mode, input string name);
-        real started, finished;
-        reference_search(goal, mode, table_kind);
+        real started, finished, closed;
+        int  landing, step, count, moved;
+        reference_search(goal, mode, table_kind, !mode);
+        landing = expected_final;
         fork
             wait (amp_start);
             #(mode ? 3000.0 : 50000.0);
@@ -315,14 +353,39 @@ module manor_cal_tb;
         check(park && !done && amp_start, $sformatf("%s: park=%b done=%b before amp_done", name, park, done));
         #2 amp_done = 1'b1;
         finished = $realtime;
-        @(posedge ref_clk);
-        #1;
-        check(done && !park && band == expected_final,
-              $sformatf("%s: one cycle after amp_done done=%b park=%b band=%0d", name, done, park, band));
+        if (mode) begin
+            @(posedge ref_clk);
+            #1;
+            check(done && !park && band == expected_final,
+                  $sformatf("%s: one cycle after amp_done done=%b park=%b band=%0d", name, done, park, band));
+        end else begin
+            @(posedge gate);
+            check(band == landing && $realtime - finished == 5 * REF_PERIOD - 2.0,
+                  $sformatf("%s: recount at code %0d, %0.3f ns after amp_done", name, band,
+                            $realtime - finished));
+            @(negedge gate);
+            closed = $realtime;
+            wait_done(1'b0);
+            step  = last_value > previous_value ? last_value - previous_value : previous_value - last_value;
+            count = stopped ? 0 : exact_count(landing, table_kind) + pull;
+            expected_final = recount_code(landing, goal, count, step);
+            moved = expected_final > landing ? expected_final - landing : landing - expected_final;
+            check(windows == expected_windows + 1,
+                  $sformatf("%s: %0d windows, expected %0d", name, windows, expected_windows + 1));
+            check(done && !park && band == expected_final,
+                  $sformatf("%s: after the recount done=%b park=%b band=%0d, the rule gives %0d", name, done,
+                            park, band, expected_final));
+            check(done_time - closed == (4 + moved) * REF_PERIOD,
+                  $sformatf("%s: done %0.1f ns after the recount closed, %0d codes moved", name,
+                            done_time - closed, moved));
+            if (expected_final > landing) moves_up++;
+            if (expected_final < landing) moves_down++;
+        end
         repeat (5) @(posedge ref_clk);
-        check(done && !park && amp_start, $sformatf("%s: result did not hold", name));
-        $display("%-28s target %4d  final %2d  amp_start after %0.3f us, done %0.1f ns after amp_done",
-                 name, goal, band, (started - en_time) / 1000.0, done_time - finished);
+        check(done && !park && amp_start && band == expected_final,
+              $sformatf("%s: result did not hold", name));
+        $display("%-28s target %4d  landing %2d  final %2d  amp_start after %0.3f us, done %0.1f ns after amp_done",
+                 name, goal, landing, band, (started - en_time) / 1000.0, done_time - finished);
     endtask
 
     // ------------------------------------------------------------------------------
@@ -330,6 +393,8 @@ module manor_cal_tb;
     // ------------------------------------------------------------------------------
 
     int spec_targets[0:5] = '{950, 990, 1036, 1060, 1140, 1180};
+    int pulls        [0:7] = '{  60,  -60,   9,  -9,    0,  -4,  200, -200};
+    int pull_targets [0:7] = '{1036, 1036, 990, 1140, 1060, 500,  500, 2000};
 
     initial begin
         int tie_normal, tie_test, code;
@@ -464,6 +529,24 @@ module manor_cal_tb;
         amp_en = 1'b1;
         start(1060, 1'b1, EXACT_TEST);
         amplitude_case(1060, 1'b1, "amplitude test mode");
+
+        // Recount pulls of several steps each way, none, and up to either end
+        foreach (pulls[i]) begin
+            pull = pulls[i];
+            start(pull_targets[i], 1'b0, EXACT_NORMAL);
+            amplitude_case(pull_targets[i], 1'b0, $sformatf("recount pull %0d", pull));
+        end
+        pull = 0;
+        check(moves_up >= 2 && moves_down >= 2,
+              $sformatf("the recount moved up %0d times and down %0d times", moves_up, moves_down));
+        check(band == 63, $sformatf("a pull down above the band ended at code %0d", band));
+
+        // div64 stopped reads a step of 0, which leaves code 63 alone
+        stopped = 1'b1;
+        start(1060, 1'b0, EXACT_NORMAL);
+        amplitude_case(1060, 1'b0, "recount with div64 stopped");
+        check(band == 63, $sformatf("div64 stopped ended at code %0d", band));
+        stopped = 1'b0;
 
         // amp_en low after an amplitude run gives today's search
         amp_en = 1'b0;
