@@ -68,6 +68,7 @@ def ngspice(folder, name, lines):
     text, spent = run(["ngspice", "-b", f"{name}.sp"], folder, f"ngspice_{name}.log")
     if errors := calibration.simulator_errors(text):
         sys.exit(f"ngspice: {errors[0]}, see {folder / f'ngspice_{name}.log'}")
+    print(f"ngspice {folder.name}/{name}: {spent:.1f} CPU-s")
     return text, spent
 
 
