@@ -11,7 +11,7 @@ import sys
 from pathlib import Path
 
 from manor import calibration, model, phase_noise, swing
-from manor.logic import compiler_complaints
+from manor.logic import IcarusError, compile_testbench, run_testbench
 from manor.tuning import read_runs, supply_from_levels, tune_table
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -172,12 +172,14 @@ def noise_runs(folder, cases, temp_k):
 def icarus(folder, parameters):
     sources = [ROOT / "rtl" / name for name in ("manor_logic.sv", "manor_cal.sv", "manor_amp.sv")]
     sources += [ROOT / "model" / "manor_vco.sv", BENCHES / "cal_tb.sv"]
-    text, compile_seconds = run(["iverilog", "-g2012", "-Wall", "-o", "cal_tb.vvp", *map(str, sources)],
-                                folder, "iverilog.log")
-    if complaints := compiler_complaints(text):
-        sys.exit("iverilog warned:\n" + "\n".join(complaints))
-    text, run_seconds = run(["vvp", "-n", "cal_tb.vvp", f"+vco_parameters={parameters}"], folder, "icarus.log")
-    return text, compile_seconds + run_seconds
+    start = child_cpu()
+    try:
+        compile_testbench(sources, folder / "cal_tb.vvp", [BENCHES], folder / "iverilog.log")
+        text = run_testbench(folder / "cal_tb.vvp", [f"+vco_parameters={parameters}"], folder,
+                             folder / "icarus.log")
+    except IcarusError as error:
+        sys.exit(str(error))
+    return text, child_cpu() - start
 
 
 # ------------------------------------------------------------------------------

@@ -2,6 +2,8 @@
 // cal_tb.sv    Calibration of six targets around the VCO model
 // ------------------------------------------------------------------------------
 
+`include "manor_ports.svh"
+
 `timescale 1ns / 1fs
 
 module cal_tb;
@@ -29,7 +31,7 @@ module cal_tb;
     real         swing;
     int          targets [6] = '{950, 990, 1036, 1060, 1140, 1180};
 
-    manor_logic calibration (.*);
+    manor_logic calibration (`MANOR_LOGIC_PORTS);
 
     manor_vco vco (.*);
 
@@ -124,7 +126,7 @@ module cal_amp_tb;
     real        swing;
     logic       finished = 1'b0;
 
-    manor_amp search (.*);
+    manor_amp search (`MANOR_AMP_PORTS);
 
     manor_vco vco (.*);
 

@@ -3,11 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
-from manor.logic import compiler_complaints, failure_count
+from manor.logic import IcarusError, compile_testbench, failure_count, run_testbench
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -21,24 +20,12 @@ BENCHES = {
 
 def run_bench(folder, name, sources, figure):
     image = folder / f"{name}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
-                           capture_output=True, text=True)
-    output = build.stdout + build.stderr
-    (folder / f"{name}.build.log").write_text(output)
-    complaints = compiler_complaints(output)
-    if build.returncode != 0 or complaints:
-        sys.exit(f"{name}: iverilog failed or warned\n" + "\n".join(complaints or [output]))
-
-    run = subprocess.run(["vvp", "-n", str(image),
-                          f"+vco_parameters={ROOT / 'model' / 'typical.params'}"],
-                         cwd=ROOT, capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    (folder / f"{name}.log").write_text(output)
-    if run.returncode != 0 or "$finish called" not in output:
-        sys.exit(f"{name}: vvp stopped with exit code {run.returncode}\n{output[-2000:]}")
     try:
+        compile_testbench(sources, image, [ROOT / "benches"], folder / f"{name}.build.log")
+        output = run_testbench(image, [f"+vco_parameters={ROOT / 'model' / 'typical.params'}"], ROOT,
+                               folder / f"{name}.log")
         return failure_count(output, figure)
-    except ValueError as error:
+    except (IcarusError, ValueError) as error:
         sys.exit(f"{name}: {error}")
 
 

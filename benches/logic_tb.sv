@@ -2,6 +2,8 @@
 // logic_tb.sv    Band and amplitude searches against the VCO model
 // ------------------------------------------------------------------------------
 
+`include "manor_ports.svh"
+
 `timescale 1ns / 1fs
 
 module logic_tb;
@@ -48,7 +50,7 @@ module logic_tb;
 
     manor_vco vco (.*, .div64 (vco_div64), .above (comparator));
 
-    manor_logic dut (.*);
+    manor_logic dut (`MANOR_LOGIC_PORTS);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 

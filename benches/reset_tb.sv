@@ -2,6 +2,8 @@
 // reset_tb.sv    Unknown outputs of manor_logic around reset
 // ------------------------------------------------------------------------------
 
+`include "manor_ports.svh"
+
 `timescale 1ns / 1ps
 
 module reset_tb;
@@ -24,7 +26,7 @@ module reset_tb;
     logic        done;
     logic        gate;
 
-    manor_logic dut (.*);
+    manor_logic dut (`MANOR_LOGIC_PORTS);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 

@@ -4,7 +4,8 @@
 
 import pytest
 
-from manor.logic import compiler_complaints, failure_count, read_figure
+from manor.logic import (IcarusError, compile_testbench, compiler_complaints, failure_count, read_figure,
+                         run_testbench)
 
 
 def log(cases, name):
@@ -43,3 +44,41 @@ def test_compiler_complaints():
             "compiled 3 files\n")
     assert len(compiler_complaints(text)) == 2
     assert compiler_complaints("compiled 3 files\n") == []
+
+
+# ------------------------------------------------------------------------------
+# Icarus runs
+# ------------------------------------------------------------------------------
+
+def test_clean_testbench_runs(cases, tmp_path):
+    image = tmp_path / "clean.vvp"
+    compile_testbench([cases / "icarus_clean.sv"], image, log=tmp_path / "build.log")
+    assert (tmp_path / "build.log").exists()
+    assert read_figure(run_testbench(image, cwd=tmp_path), "failures") == 0
+
+
+def test_compiler_warning_fails(cases, tmp_path):
+    with pytest.raises(IcarusError, match=r"expects 4 bit\(s\), given 2"):
+        compile_testbench([cases / "icarus_warning.sv"], tmp_path / "warning.vvp")
+
+
+def test_garbled_source_fails(cases, tmp_path):
+    with pytest.raises(IcarusError, match="syntax error"):
+        compile_testbench([cases / "icarus_garbled.sv"], tmp_path / "garbled.vvp")
+
+
+def test_missing_source_fails(cases, tmp_path):
+    with pytest.raises(IcarusError):
+        compile_testbench([cases / "icarus_absent.sv"], tmp_path / "absent.vvp")
+
+
+def test_run_without_finish_fails(cases, tmp_path):
+    image = tmp_path / "no_finish.vvp"
+    compile_testbench([cases / "icarus_no_finish.sv"], image)
+    with pytest.raises(IcarusError, match="exit code 0"):
+        run_testbench(image, cwd=tmp_path)
+
+
+def test_missing_image_fails(tmp_path):
+    with pytest.raises(IcarusError):
+        run_testbench(tmp_path / "absent.vvp", cwd=tmp_path)

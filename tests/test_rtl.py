@@ -3,11 +3,11 @@
 # ------------------------------------------------------------------------------
 
 import re
-import subprocess
 
 import pytest
 
 from conftest import ROOT, require_tool
+from manor.logic import compile_testbench, run_testbench
 
 BENCHES = {
     "manor_cal_tb": ([ROOT / "rtl" / "manor_cal.sv", ROOT / "tests" / "rtl" / "manor_cal_tb.sv"], 900),
@@ -27,15 +27,8 @@ def test_testbench(tmp_path, bench):
     require_tool("vvp")
     sources, least_checks = BENCHES[bench]
     image = tmp_path / f"{bench}.vvp"
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
-                           capture_output=True, text=True, timeout=120)
-    assert build.returncode == 0, build.stdout + build.stderr
-    assert "warning" not in (build.stdout + build.stderr).lower(), build.stderr
-
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=300)
-    output = run.stdout + run.stderr
-    assert run.returncode == 0, output[-3000:]
-    assert "$finish called" in output, output[-3000:]
+    compile_testbench(sources, image, [ROOT / "benches"])
+    output = run_testbench(image, cwd=tmp_path)
     assert "FAIL" not in output and "ERROR" not in output, output[-5000:]
     assert figure("failures", output) == 0
     assert figure("unknown_outputs", output) == 0

@@ -2,6 +2,8 @@
 // manor_amp_tb.sv    Self-checking testbench of the amplitude search
 // ------------------------------------------------------------------------------
 
+`include "manor_ports.svh"
+
 `timescale 1ns / 1ps
 
 module manor_amp_tb;
@@ -21,7 +23,7 @@ module manor_amp_tb;
     logic driven    = 1'b1;
     logic forced    = 1'b0;
 
-    manor_amp dut (.*);
+    manor_amp dut (`MANOR_AMP_PORTS);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 

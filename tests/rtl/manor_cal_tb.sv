@@ -2,6 +2,8 @@
 // manor_cal_tb.sv    Self-checking testbench of the band search
 // ------------------------------------------------------------------------------
 
+`include "manor_ports.svh"
+
 `timescale 1ns / 1fs
 
 module manor_cal_tb;
@@ -38,7 +40,7 @@ module manor_cal_tb;
     int   pull    = 0;
     logic stopped = 1'b0;
 
-    manor_cal dut (.*);
+    manor_cal dut (`MANOR_CAL_PORTS);
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
