@@ -37,6 +37,26 @@ module cal_tb;
 
     always #(REF_PERIOD / 2.0) ref_clk = ~ref_clk;
 
+    // Nearest code to the target at mid-rail and an amplitude code, the lower one on a tie
+    function automatic int best_code(input int word, input logic [4:0] level);
+        real goal, supply;
+        int  best;
+        goal   = word * 10.0e6;
+        supply = vco.supply;
+        best   = 0;
+        for (int code = 1; code < 64; code++)
+            if ($abs(vco.frequency(code[5:0], supply / 2.0, level) - goal)
+                < $abs(vco.frequency(6'(best), supply / 2.0, level) - goal))
+                best = code;
+        return best;
+    endfunction
+
+    // Band search's landing code, taken as the amplitude search starts
+    int landing;
+
+    always @(posedge calibration.amp_start)
+        landing = band;
+
     // ------------------------------------------------------------------------------
     // One calibration
     // ------------------------------------------------------------------------------
@@ -66,9 +86,12 @@ module cal_tb;
         else if (!mode)
             $display("calibration target %0d band %0d time_ns %.3f", word, band, $realtime - start);
         else
-            $display("amplitude calibration target %0d band %0d amp %0d time_ns %.3f f_low %.9e f_mid %.9e f_high %.9e swing %.6f",
+            $display({"amplitude calibration target %0d band %0d amp %0d time_ns %.3f f_low %.9e f_mid %.9e ",
+                      "f_high %.9e swing %.6f landing %0d count %0d step %0d best %0d"},
                      word, band, amp, $realtime - start, vco.frequency(band, MARGIN, amp),
-                     vco.frequency(band, supply / 2.0, amp), vco.frequency(band, supply - MARGIN, amp), swing);
+                     vco.frequency(band, supply / 2.0, amp), vco.frequency(band, supply - MARGIN, amp), swing,
+                     landing, calibration.calibration.captured, calibration.calibration.step,
+                     best_code(word, amp));
     endtask
 
     // ------------------------------------------------------------------------------

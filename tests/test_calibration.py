@@ -194,14 +194,17 @@ def test_table_without_held_out_levels_fails():
 # Amplitude mode
 # ------------------------------------------------------------------------------
 
-def amplitude_output(landings=BEST, amps=(31, 31, 31, 30, 22, 17), searches=None, end=True):
+def amplitude_output(landings=BEST, amps=(31, 31, 31, 30, 22, 17), searches=None, end=True, recounts=None):
     """Amplitude-mode lines of the linear table: the fine range is 0.2 V to 1.0 V about each landing,
-    read 40 MHz low at the landing amp, and the searches land by the rules of swing_rows."""
+    read 40 MHz low at the landing amp, and the searches land by the rules of swing_rows. By default
+    every recount reads the target, so the band search's landing is kept, and the best is BEST."""
     lines = []
-    for word, band, amp in zip(WORDS, landings, amps):
+    recounts = recounts or [(band, word, 5) for word, band in zip(WORDS, landings)]
+    for word, band, amp, best, (landing, count, step) in zip(WORDS, landings, amps, BEST, recounts):
         low, mid, high = (linear_hz(band, level) - 40e6 for level in (0.2, 0.6, 1.0))
         lines.append(f"amplitude calibration target {word} band {band} amp {amp} time_ns 40193.000 "
-                     f"f_low {low:.9e} f_mid {mid:.9e} f_high {high:.9e} swing 0.95")
+                     f"f_low {low:.9e} f_mid {mid:.9e} f_high {high:.9e} swing 0.95 "
+                     f"landing {landing} count {count} step {step} best {best}")
     for band, (amp, level, top) in (searches or swing_rows()).items():
         lines.append(f"amplitude search band {band} amp {amp} swing {level:.6f} top_swing {top:.6f} "
                      f"target 1.000000 time_ns 675.000")
@@ -297,3 +300,55 @@ def test_amplitude_missing_target_fails():
                      if not line.startswith("amplitude calibration target 1140"))
     with pytest.raises(ValueError, match="amplitude-mode targets"):
         calibration.read_amplitude_calibrations(text)
+
+
+# ------------------------------------------------------------------------------
+# Recount after the amplitude search
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("landing, target, count, step, code", [
+    (30, 1000, 990, 5, 32),     # 2 steps up
+    (30, 990, 1003, 5, 27),     # -2.6 steps rounds to 3 down
+    (30, 1003, 990, 5, 33),     # 2.6 steps rounds to 3 up
+    (30, 1002, 990, 5, 32),     # 2.4 steps rounds to 2 up
+    (30, 1005, 1000, 10, 30),   # half a step up stays
+    (30, 995, 1000, 10, 30),    # half a step down stays
+    (30, 1006, 1000, 10, 31),
+    (30, 994, 1000, 10, 29),
+    (62, 2000, 1000, 5, 63),    # stops at the top
+    (1, 0, 900, 5, 0),          # stops at the bottom
+    (40, 2000, 0, 0, 40),       # div64 stopped
+])
+def test_recount_code(landing, target, count, step, code):
+    assert calibration.recount_code(landing, target, count, step) == code
+
+
+def test_recount_followed():
+    recounts = [(band, word, 5) for word, band in zip(WORDS, BEST)]
+    landings = list(BEST)
+    recounts[1] = (BEST[1] + 2, WORDS[1] + 10, 5)
+    recounts[4] = (BEST[4] - 3, WORDS[4] - 14, 5)
+    found = calibration.read_amplitude_calibrations(amplitude_output(landings, recounts=recounts))
+    assert found[WORDS[1]]["landing"] == BEST[1] + 2 and found[WORDS[1]]["band"] == BEST[1]
+    assert found[WORDS[4]]["count"] == WORDS[4] - 14 and found[WORDS[4]]["step"] == 5
+
+
+@pytest.mark.parametrize("recount", [(BEST[2] + 1, WORDS[2], 5), (BEST[2], WORDS[2] - 10, 5),
+                                     (BEST[2], WORDS[2] + 10, 5)])
+def test_recount_broken_fails(recount):
+    recounts = [(band, word, 5) for word, band in zip(WORDS, BEST)]
+    recounts[2] = recount
+    with pytest.raises(ValueError, match="recount"):
+        calibration.read_amplitude_calibrations(amplitude_output(recounts=recounts))
+
+
+def test_recount_fields_missing_fail():
+    text = amplitude_output().replace(" best 29", "")
+    with pytest.raises(ValueError, match="garbled"):
+        calibration.read_amplitude_calibrations(text)
+
+
+def test_amplitude_best_is_read_from_the_line():
+    text = amplitude_output().replace(" best 52", " best 50")
+    _, figures = amplitude_figures_of(text)
+    assert figures["amp_code_error"] == 2

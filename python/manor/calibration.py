@@ -34,7 +34,8 @@ ENTRY = re.compile(r"model code (\d+) vt (\S+) frequency (\S+)")
 END = "end of table"
 
 AMPLITUDE_RESULT = re.compile(r"amplitude calibration target (\d+) band (\d+) amp (\d+) time_ns (\S+) "
-                              r"f_low (\S+) f_mid (\S+) f_high (\S+) swing (\S+)")
+                              r"f_low (\S+) f_mid (\S+) f_high (\S+) swing (\S+) "
+                              r"landing (\d+) count (\d+) step (\d+) best (\d+)")
 SEARCH = re.compile(r"amplitude search band (\d+) amp (\d+) swing (\S+) top_swing (\S+) target (\S+) "
                     r"time_ns (\S+)")
 SEARCH_TIMEOUT = re.compile(r"timeout band (\d+) cycles (\d+)")
@@ -115,19 +116,43 @@ def _finite(values, what):
         raise ValueError(f"{what}: a value is not a finite number of 0 or more")
 
 
+def recount_code(landing, target, count, step):
+    """Code after the recount: landing + round((target - count) / step), staying on a tie.
+
+    The code moves one step at a time and stops at 0 and 63. A step of 0
+    (div64 stopped) leaves the landing code.
+    """
+    code, offset = landing, target - count
+    while step > 0 and 2 * offset > step and code < CODES - 1:
+        code, offset = code + 1, offset - step
+    while step > 0 and 2 * offset < -step and code > 0:
+        code, offset = code - 1, offset + step
+    return code
+
+
 def read_amplitude_calibrations(text):
-    """{target word: row} of the amplitude-mode calibrations; every target exactly once."""
+    """{target word: row} of the amplitude-mode calibrations; every target exactly once.
+
+    Each landing must follow the recount rule from the band search's landing
+    code, the recount's count and the band step.
+    """
     landings = {}
     for line in map(str.strip, text.splitlines()):
         if not line.startswith("amplitude calibration"):
             continue
         word, band, amp, *values = _parse(AMPLITUDE_RESULT, line)
+        values, (landing, count, step, best) = values[:5], map(int, values[5:])
         if int(word) in landings:
             raise ValueError(f"amplitude-mode target {word} reported twice")
         values = [float(value) for value in values]
         _finite(values, f"amplitude-mode target {word}")
+        if int(band) != recount_code(landing, int(word), count, step):
+            raise ValueError(f"amplitude-mode target {word} ended at code {band}, the recount from code "
+                             f"{landing} at count {count} and step {step} gives "
+                             f"{recount_code(landing, int(word), count, step)}")
         landings[int(word)] = dict(zip(("band", "amp", "time_ns", "f_low", "f_mid", "f_high", "swing"),
                                        [int(band), int(amp), *values]))
+        landings[int(word)] |= {"landing": landing, "count": count, "step": step, "best": best}
     words = sorted(target_word(ghz) for ghz in TARGETS_GHZ)
     if sorted(landings) != words:
         raise ValueError(f"amplitude-mode targets {sorted(landings)} finished, expected {words}")
@@ -218,7 +243,10 @@ def figures(rows, model, transistors, fit_codes):
 
 
 def amplitude_rows(landings, table, supply_v):
-    """One row of COLUMNS a target in amplitude mode, the fine range taken at the landing amplitude code."""
+    """One row of COLUMNS a target in amplitude mode.
+
+    The fine range and the best code are taken at the landing amplitude code.
+    """
     mid = supply_v / 2
     rows = []
     for ghz in TARGETS_GHZ:
@@ -229,7 +257,7 @@ def amplitude_rows(landings, table, supply_v):
         before = model_at(table, MIDDLE_CODE, mid)
         rows.append({
             "target_ghz": target_hz / 1e9, "target_word": word, "landing_code": landing["band"],
-            "best_code": nearest_code(table, target_hz, mid),
+            "best_code": landing["best"],
             "f_code32_ghz": before / 1e9, "f_landing_ghz": landing["f_mid"] / 1e9,
             "error_before_mhz": abs(before - target_hz) / 1e6,
             "error_after_mhz": abs(landing["f_mid"] - target_hz) / 1e6,
