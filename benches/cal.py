@@ -24,6 +24,9 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 SWING_FIT = ((0, 8), (0, 31), (32, 0), (32, 31), (63, 0), (63, 31))
 SWING_HELD_OUT = ((11, 24), (37, 8), (54, 28))
 
+# Instances that the swing deck adds to the tune benches' circuit, one line each
+SWING_LOADS = ()
+
 # A swing run settles for 3 ns from a kick sized to its expected swing, then
 # reads five windows of 0.3 ns, at least two periods at code 0
 SWING_WINDOWS = ".param first=3n measure=0.3n large=2p small=2p"
@@ -136,7 +139,7 @@ def swing_runs(folder, points, middle, inductance, supply):
     Each run starts from a kick that puts the tank near the swing it is
     expected to settle at, the swing at amp = 16 scaled by the DAC's code.
     """
-    deck = [f"MANOR cal testbench, swing runs", *cells(), ".control", "set codes = ( )", ".endc",
+    deck = ["MANOR cal testbench, swing runs", *cells(), *SWING_LOADS, ".control", "set codes = ( )", ".endc",
             f".include {BENCHES / 'tune_run.inc'}", MIDDLE, SWING_WINDOWS, ".control"]
     for band, amp, ratio in points:
         frequency, level = middle[band]
