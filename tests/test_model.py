@@ -10,6 +10,7 @@ import pytest
 
 from conftest import ROOT, require_tool
 from manor import calibration, model, swing
+from manor.logic import compile_testbench
 from manor.tuning import tune_table
 
 LEVELS = (0.2, 0.55, 0.6, 0.65, 1.0)
@@ -67,9 +68,7 @@ def run_model(tmp_path, parameters_path):
     image = tmp_path / "cal_tb.vvp"
     sources = [ROOT / "rtl" / name for name in ("manor_logic.sv", "manor_cal.sv", "manor_amp.sv")]
     sources += [ROOT / "model" / "manor_vco.sv", ROOT / "benches" / "cal_tb.sv"]
-    build = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), *map(str, sources)],
-                           capture_output=True, text=True, timeout=120)
-    assert build.returncode == 0 and not build.stderr.strip(), build.stdout + build.stderr
+    compile_testbench(sources, image, [ROOT / "benches"])
     done = subprocess.run(["vvp", "-n", str(image), f"+vco_parameters={parameters_path}"],
                           capture_output=True, text=True, timeout=300)
     return done.returncode, done.stdout + done.stderr
