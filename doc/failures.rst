@@ -705,3 +705,26 @@ The noise factor of the pair and tail rises with the current as well, from
 slow and 2.4 dB at fast, against the 3 dB of the amp_phase_noise_gain row.
 The row stands unmet at typ and fast until the DAC's top gives more
 current.
+
+79. Recount of the landing code in amplitude mode
+-------------------------------------------------
+
+The fine-range misses of note 77 came from the band search deciding at
+amp = 16 while the code is used at the amplitude code that the search
+lands on afterwards. In normal mode with amp_en high, the logic now counts
+one more window at the landing code after amp_done, at the final
+amplitude code, and moves the code by round((target - count) / step). The
+step is the count difference of the band search's last two windows, which
+always lie on neighbouring codes. The code moves one code a reference
+cycle, stays on a tie and stops at codes 0 and 63. A step of 0 (div64
+stopped) leaves the code where it is. Because the recount can still move
+the code down, a target below code 1 no longer gets a seventh window at
+code 0, so the longest calibration in the mode is six windows, the
+amplitude search and the recount, 46.9 us against 50 us. The same rule is
+in manor.calibration, which the cal bench applies to every landing.
+
+At fast the recount moved the landings of 10.36 GHz from code 26 to 29 and
+of 10.6 GHz from 32 to 34, and amp_contain_misses fell from 2 to 0. It is 0
+at typ and slow as well. amp_code_error is 1 at slow and fast, because the
+step and the recount are read from whole counts (3 to 7 a code), so the
+rounding can fall one code from the nearest at the final amplitude code.
