@@ -127,6 +127,23 @@ module reset_tb;
         wait (done === 1'b1);
         repeat (10) @(posedge ref_clk);
 
+        // Normal-mode amplitude search with div64 running, en dropped inside
+        // the recount window, then a search that runs through its recount
+        en = 1'b0;
+        #11;
+        test   = 1'b0;
+        amp_en = 1'b1;
+        en     = 1'b1;
+        wait (dut.amp_done === 1'b1);
+        wait (gate === 1'b1);
+        #(REF_PERIOD * 30);
+        en = 1'b0;
+        #5;
+        repeat (10) @(posedge ref_clk);
+        en = 1'b1;
+        wait (done === 1'b1);
+        repeat (10) @(posedge ref_clk);
+
         // en dropped inside a window with div64 running, then stopped high
         en = 1'b0;
         #40;

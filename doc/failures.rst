@@ -719,8 +719,8 @@ always lie on neighbouring codes. The code moves one code a reference
 cycle, stays on a tie and stops at codes 0 and 63. A step of 0 (div64
 stopped) leaves the code where it is. Because the recount can still move
 the code down, a target below code 1 no longer gets a seventh window at
-code 0, so the longest calibration in the mode is six windows, the
-amplitude search and the recount, 46.9 us against 50 us. The same rule is
+code 0, and a calibration in the mode takes six band windows, the
+amplitude search and the recount, at most 46.9 us against 50 us. The same rule is
 in manor.calibration, which the cal bench applies to every landing.
 
 At fast the recount moved the landings of 10.36 GHz from code 26 to 29 and
