@@ -641,6 +641,7 @@ within 0.1 %. At typ, over codes 0 to 63, it moves the mid-rail frequencies
 by at most 0.018 %, KVCO by 0.6 % and the fine range by 0.44 % against
 2 ps, and it takes about 45 % less run time. benches/integration.inc now
 sets 4 ps.
+
 73. Swing runs from an included control block
 ---------------------------------------------
 
