@@ -8,7 +8,7 @@ MANOR divide testbench
 
 * Second divider, converter and TSPC chain behind the first divider
 xdiv4   halfp halfn quarterp quartern ndiv vdd 0                      cml_div2
-+       rload=8u wpair=8u wclock=6u
++       rload=12u wpair=5.3u wclock=4u wcouple=4u
 xconv   quarterp quartern div4 ndiv vdd 0                             cml2cmos
 xtspc1  div4  div8  vdd 0                                             tspc_div2
 xtspc2  div8  div16 vdd 0                                             tspc_div2
@@ -76,7 +76,7 @@ altermod xvar.xv2:dsubw vj=0.4
 altermod xvar.xv3:dsubw vj=0.4
 
 set wr_singlescale
-save v(outp) v(outn) v(div64) v(vdd) v(carp) v(carn)
+save v(outp) v(outn) v(div64) v(vdd) v(carp) v(carn) v(nextp) v(nextn)
 
 foreach code 0 63
   let level = supply * $code / 63
@@ -87,7 +87,7 @@ foreach code 0 63
   alter vb4 dc = $&level
   alter vb5 dc = $&level
   tran $&freq_step $&tstop 0 $&freq_step
-  wrdata divide_code{$code}.dat v(outp)-v(outn) v(div64) v(vdd) v(carp)-v(carn)
+  wrdata divide_code{$code}.dat v(outp)-v(outn) v(div64) v(vdd) v(carp)-v(carn) v(nextp)-v(nextn)
   destroy all
 end
 rusage

@@ -49,6 +49,7 @@ xdut vdd 0 ibias vtune en park band0 band1 band2 band3 band4 band5 carp carn div
 iload     vdd_load ibias_load 100u
 xloadbias ibias_load vdd_load tail_load buf_load div_load vdd_load 0 bias
 xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
++         rload=3.5u wpair=10u wclock=14u wcouple=8u nmirror=2
 cdiv64    div64 0 10f
 
 * ------------------------------------------------------------------------------
@@ -68,9 +69,13 @@ ikick     xdut.outn xdut.outp PWL(0 28m 2p 0)
 * Split by block: the core from the coil's centre tap, the buffer from its
 * tail, and the two CML dividers from their clock pairs and bias branches.
 * The rest (converter, TSPC stages, bias and bank drivers) is the remainder.
+* The converter is also read alone from its NMOS devices to vss, so that the
+* carrier path (buffer, CML dividers and converter) has a figure of its own.
 save i(vdd) i(vibias) @r.xdut.xcoil.rp[i] @r.xdut.xcoil.rn[i] @n.xdut.xbuf.xtail.nsg13_lv_nmos[ids]
 save @n.xdut.xdiv.xmc1.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmc2.nsg13_lv_nmos[ids] @n.xdut.xdiv.xsc1.nsg13_lv_nmos[ids] @n.xdut.xdiv.xsc2.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmr.nsg13_lv_nmos[ids] @n.xdut.xdiv.xmd.nsg13_lv_nmos[ids]
 save @n.xdut.xdiv4.xmc1.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xmc2.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xsc1.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xsc2.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xmr.nsg13_lv_nmos[ids] @n.xdut.xdiv4.xmd.nsg13_lv_nmos[ids]
+save @n.xdut.xconv.xmr.nsg13_lv_nmos[ids] @n.xdut.xconv.xnq.nsg13_lv_nmos[ids] @n.xdut.xconv.xn1.nsg13_lv_nmos[ids] @n.xdut.xconv.xn2.nsg13_lv_nmos[ids] @n.xdut.xconv.xn3.nsg13_lv_nmos[ids]
+save @n.xdut.xconv.xn4.nsg13_lv_nmos[ids] @n.xdut.xconv.xn5.nsg13_lv_nmos[ids] @n.xdut.xconv.xn6.nsg13_lv_nmos[ids]
 tran 2p 60n 0 2p
 meas tran supply_a avg i(vdd) from=30n to=60n
 meas tran ibias_a avg i(vibias) from=30n to=60n
@@ -81,6 +86,9 @@ meas tran buffer_a avg buffer from=30n to=60n
 let dividers = @n.xdut.xdiv.xmc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xmc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xsc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xsc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xmr.nsg13_lv_nmos[ids] + @n.xdut.xdiv.xmd.nsg13_lv_nmos[ids]
 let dividers = dividers + @n.xdut.xdiv4.xmc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xmc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xsc1.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xsc2.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xmr.nsg13_lv_nmos[ids] + @n.xdut.xdiv4.xmd.nsg13_lv_nmos[ids]
 meas tran dividers_a avg dividers from=30n to=60n
+let converter = @n.xdut.xconv.xmr.nsg13_lv_nmos[ids] + @n.xdut.xconv.xnq.nsg13_lv_nmos[ids] + @n.xdut.xconv.xn1.nsg13_lv_nmos[ids] + @n.xdut.xconv.xn2.nsg13_lv_nmos[ids]
+let converter = converter + @n.xdut.xconv.xn3.nsg13_lv_nmos[ids] + @n.xdut.xconv.xn4.nsg13_lv_nmos[ids] + @n.xdut.xconv.xn5.nsg13_lv_nmos[ids] + @n.xdut.xconv.xn6.nsg13_lv_nmos[ids]
+meas tran converter_a avg converter from=30n to=60n
 
 * the vdd source feeds the bias pin too
 let total_mw = -supply * supply_a * 1000
@@ -88,11 +96,15 @@ let core_mw = supply * core_a * 1000
 let buffer_mw = supply * buffer_a * 1000
 let dividers_mw = supply * dividers_a * 1000
 let rest_mw = total_mw - core_mw - buffer_mw - dividers_mw
+let converter_mw = supply * converter_a * 1000
+let carrier_mw = buffer_mw + dividers_mw + converter_mw
 echo "total_mw = $&total_mw"
 echo "core_mw = $&core_mw"
 echo "buffer_mw = $&buffer_mw"
 echo "dividers_mw = $&dividers_mw"
 echo "rest_mw = $&rest_mw"
+echo "converter_mw = $&converter_mw"
+echo "carrier_mw = $&carrier_mw"
 rusage
 .endc
 .end

@@ -18,3 +18,4 @@ xmux    vtune park vt vdd 0                                           tune_mux
 xbuf    outp outn carp carn nbuf vdd 0                                cml_buffer
 xdiv    carp carn halfp halfn ndiv vdd 0                              cml_div2
 xnext   carp carn nextp nextn ndiv vdd 0                              cml_div2
++       rload=3.5u wpair=10u wclock=14u wcouple=8u nmirror=2

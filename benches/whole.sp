@@ -81,6 +81,7 @@ xdut vdd 0 ibias vtune ref en test
 iload     vdd_load ibias_load 100u
 xloadbias ibias_load vdd_load tail_load buf_load div_load vdd_load 0 bias
 xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
++         rload=3.5u wpair=10u wclock=14u wcouple=8u nmirror=2
 
 * logic inputs and wiring on the digital outputs
 cdiv64    div64  0  10f

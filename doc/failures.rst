@@ -626,3 +626,59 @@ rows (tune, tune_top, steps, noise, startup and power) fill the 8 cores for
 12 to 13 min before the three whole-circuit runs of 12 to 14 min start. A
 cut of either part is the next step if a CI run goes over the limit.
 
+
+53. First divider at half its current
+-------------------------------------
+
+The first try at the carrier path's power cut scaled the first divider to
+350 uA a clock device (7 um clock devices, 5 um pairs, 0.97 kohm loads and
+48 fF coupling caps), which keeps the density and the 0.33 V swing of the
+larger divider. At ss, 85 C, 1.08 V, code 63, its output fell to 55 mV
+(peak differential) and it dropped carrier edges (ratio 1.96). The loads
+that do not scale with the divider, the 5 fF wire estimate on each latch
+node and the second divider's 19 fF input on its outputs, raised the time
+constant of the latch nodes by about 10 to 15 % (hand estimate). The first divider now runs at
+400 uA a clock device, and the second divider's input is 10 fF (note 56).
+
+54. First divider with lower loads
+----------------------------------
+
+The same 350 uA divider with 0.75 kohm loads in place of 0.97 kohm, which
+speeds its latch nodes, did worse: 35 mV of output and a ratio of 1.91 at
+ss, 85 C, code 63. The swing fell to 0.26 V, and with it the gain of the
+latches. Every sizing since keeps the swing at 0.33 V.
+
+55. Buffer output pole at 4.5 mA
+--------------------------------
+
+A buffer of 4.5 mA with 133 ohm loads kept 0.6 V of full swing and met
+divide and divide_slow_hot at slow, with 0.513 and 0.497 V at code 63, and
+the carrier path drew 3.76 mW less at typ. Its output pole at balance fell
+from 17.0 to 15.1 GHz at typ (AC run of the buffer with both dividers as
+load), and the next divider's input is meant to see the same pole.
+The buffer now runs at 5.0 mA with 120 ohm loads. With the first divider's
+input down from 35.5 to 20 fF, that holds the pole at 17.1 GHz at typ,
+15.1 GHz at slow and 19.8 GHz at fast, each at or above the earlier
+buffer's.
+
+56. Second divider at 150 uA
+----------------------------
+
+A second divider of 150 uA a clock device (3 um clock devices, 2.1 kohm
+loads) divided at every corner and at ss, 85 C, but gave only 0.16 to
+0.19 V (peak differential) into the converter there at code 63, and at
+120 uA it stopped (10 mV of output). It therefore had 20 % of current
+between it and failure. The second divider runs at 200 uA a clock device
+(4 um clock devices, 1.59 kohm loads, 24 fF coupling caps), which gives
+0.25 V into the converter at ss, 85 C, code 63.
+
+57. Smaller replica in the next divider's stand-in
+--------------------------------------------------
+
+The clock-bias replica of cml_div2 was halved to 50 uA with a 1 um diode.
+The benches' stand-in for the next divider then idled at 695 uA a clock
+device in place of 650 uA at typ, because the narrower diode sits at a
+slightly different threshold, so the load that stands for a circuit outside
+MANOR had changed. The replica's size is now the parameter nmirror, which
+the stand-in sets to 2 (the 2 um diode at 100 uA) and MANOR's own dividers
+leave at 1.

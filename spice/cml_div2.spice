@@ -3,11 +3,18 @@
 * ------------------------------------------------------------------------------
 
 * The defaults size the first divider, which takes the carrier (8.8 to
-* 12.5 GHz). The second divider takes 4.4 to 6.3 GHz and is instanced with
-* rload=8u wpair=8u wclock=6u. With the first sizing its latches lose their
-* state within the longer phases at ss, 85 C, so the second sizing trades
-* speed for latch gain, with 1.07 kohm loads and 300 uA a clock device.
-.subckt cml_div2 inp inn qp qn ndiv vdd vss rload=3.5u wpair=10u wclock=14u
+* 12.5 GHz), at 400 uA a clock device. The second divider takes 4.4 to
+* 6.3 GHz and is instanced with rload=12u wpair=5.3u wclock=4u wcouple=4u.
+* With the first sizing its latches lose their state within the longer
+* phases at ss, 85 C, so the second sizing trades speed for latch gain, with
+* 1.59 kohm loads and 200 uA a clock device. Both keep the pair density
+* (35 and 19 uA/um when balanced) and the 0.33 V swing of the sizings before
+* the power cut, with every width and current scaled down.
+*
+* The testbenches' stand-in for the next divider keeps that earlier first
+* sizing: rload=3.5u wpair=10u wclock=14u wcouple=8u nmirror=2.
+.subckt cml_div2 inp inn qp qn ndiv vdd vss rload=6.1u wpair=5.8u wclock=8u wcouple=6u
++       nmirror=1
 
 * ------------------------------------------------------------------------------
 * Clock bias
@@ -17,30 +24,35 @@
 * two devices high and keeps its headroom at 1.08 V. A clock pair over a tail
 * with its gates near vdd-0.1 V leaves both clock devices on. The gates are
 * biased instead from a diode replica fed by ndiv, so the idle current tracks
-* the mirror.
-xmr     pb ndiv vss vss  sg13_lv_nmos w=5u l=0.5u ng=2
-+       ad=0.95p as=1.7p pd=5.76u ps=11.36u                                  $ 100 uA at 20 uA/um
-xpr1    pb pb vdd vdd    sg13_lv_pmos w=10u l=0.5u ng=2
-+       ad=1.9p as=3.4p pd=10.76u ps=21.36u
-xpr2    cb pb vdd vdd    sg13_lv_pmos w=10u l=0.5u ng=2
-+       ad=1.9p as=3.4p pd=10.76u ps=21.36u
-xmd     cb cb vss vss    sg13_lv_nmos w=2u l=0.13u ng=1
-+       ad=0.68p as=0.68p pd=4.68u ps=4.68u                                 $ 50 uA/um, 700 uA a default clock device
+* the mirror. nmirror is 1 (50 uA) or 2 (100 uA) and sets only the replica's
+* current, since the diode keeps 50 uA/um either way.
+xmr     pb ndiv vss vss  sg13_lv_nmos w={nmirror*2.5u} l=0.5u ng={nmirror}
++       ad={nmirror>1 ? 0.95p : 0.85p} as={nmirror>1 ? 1.7p : 0.85p}
++       pd={nmirror>1 ? 5.76u : 5.68u} ps={nmirror>1 ? 11.36u : 5.68u}  $ copy of the ndiv diode
+xpr1    pb pb vdd vdd    sg13_lv_pmos w={nmirror*5u} l=0.5u ng={nmirror}
++       ad={nmirror>1 ? 1.9p : 1.7p} as={nmirror>1 ? 3.4p : 1.7p}
++       pd={nmirror>1 ? 10.76u : 10.68u} ps={nmirror>1 ? 21.36u : 10.68u}
+xpr2    cb pb vdd vdd    sg13_lv_pmos w={nmirror*5u} l=0.5u ng={nmirror}
++       ad={nmirror>1 ? 1.9p : 1.7p} as={nmirror>1 ? 3.4p : 1.7p}
++       pd={nmirror>1 ? 10.76u : 10.68u} ps={nmirror>1 ? 21.36u : 10.68u}
+xmd     cb cb vss vss    sg13_lv_nmos w={nmirror*1u} l=0.13u ng=1
++       ad={nmirror*0.34p} as={nmirror*0.34p}
++       pd={nmirror*2u+0.68u} ps={nmirror*2u+0.68u}                        $ 50 uA/um, 400 uA a default clock device
 
 * clock coupling
-xcp     inp ckp          cap_cmim w=8u l=8u                                 $ 96 fF, 1.7x the two default clock gates
-xcn     inn ckn          cap_cmim w=8u l=8u
-xrgp    cb ckp vss       rhigh w=0.5u l=6.5u                                $ 21 kohm, corner near 80 MHz
+xcp     inp ckp          cap_cmim w={wcouple} l={wcouple}                   $ 54 fF, 1.7x the two default clock gates
+xcn     inn ckn          cap_cmim w={wcouple} l={wcouple}
+xrgp    cb ckp vss       rhigh w=0.5u l=6.5u                                $ 21 kohm, corner near 140 MHz
 xrgn    cb ckn vss       rhigh w=0.5u l=6.5u
 
 * ------------------------------------------------------------------------------
 * Master, transparent while ckp is high
 * ------------------------------------------------------------------------------
 
-xrm1    vdd mp vss       rppd w=2u l={rload}                                $ 487 ohm by default
+xrm1    vdd mp vss       rppd w=2u l={rload}                                $ 826 ohm by default
 xrm2    vdd mn vss       rppd w=2u l={rload}
 xmd1    mn qn sm vss     sg13_lv_nmos w={wpair} l=0.13u ng=2
-+       ad={0.19u*wpair} as={0.34u*wpair} pd={wpair+0.76u} ps={2*wpair+1.36u}  $ 35 uA/um when balanced
++       ad={0.19u*wpair} as={0.34u*wpair} pd={wpair+0.76u} ps={2*wpair+1.36u}  $ 35 uA/um when balanced, gm/ID near 9
 xmd2    mp qp sm vss     sg13_lv_nmos w={wpair} l=0.13u ng=2
 +       ad={0.19u*wpair} as={0.34u*wpair} pd={wpair+0.76u} ps={2*wpair+1.36u}
 xmx1    mn mp xm vss     sg13_lv_nmos w={wpair} l=0.13u ng=2
