@@ -657,9 +657,11 @@ the carrier path drew 3.76 mW less at typ. Its output pole at balance fell
 from 17.0 to 15.1 GHz at typ (AC run of the buffer with both dividers as
 load), and the next divider's input is meant to see the same pole.
 The buffer now runs at 5.0 mA with 120 ohm loads. With the first divider's
-input down from 35.5 to 20 fF, that holds the pole at 17.1 GHz at typ,
-15.1 GHz at slow and 19.8 GHz at fast, each at or above the earlier
-buffer's.
+input down from 35.5 to 20 fF, the buffer bench (AC, both divider inputs as
+load) reads its pole at 16.97, 14.98 and 19.61 GHz at typ, slow and fast,
+against 16.92, 14.95 and 19.56 GHz for the 6 mA buffer on commit 75ade57.
+The rows buffer_pole_typ, buffer_pole_slow and buffer_pole_fast hold each
+corner to the earlier figure.
 
 56. Second divider at 150 uA
 ----------------------------
