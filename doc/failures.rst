@@ -800,3 +800,15 @@ slightly different threshold, so the load that stands for a circuit outside
 MANOR had changed. The replica's size is now the parameter nmirror, which
 the stand-in sets to 2 (the 2 um diode at 100 uA) and MANOR's own dividers
 leave at 1.
+
+99. Swing read from samples at 4 ps
+-----------------------------------
+
+With the frequency benches at a 4 ps step the test of a lossless LC ring in
+the tune windows read its 1 V amplitude 0.27 to 0.36 % low, outside its
+0.2 % bound, because the swing was taken from the largest and smallest
+samples and a 10 GHz peak falls up to half a step off the grid (0.8 % at
+12 GHz). Each extreme is now read from the parabola through the extreme
+sample and its two neighbours, which gives a 12 GHz cosine at 4 ps within
+0.02 %. The swing, stress-free readings of the tune, noise, cal and divide
+benches rise by at most that sampling loss.

@@ -120,7 +120,17 @@ def test_amplitude_sine():
 def test_amplitude_extremes_either_order(order):
     t = np.arange(6) * 1e-12
     v = np.array([0.0, 0.7, 0.1, -0.2, 0.0, 0.1])[::order]
-    assert amplitude(t, v) == pytest.approx(0.45)
+    # parabola vertices: 0.7 + 0.1^2 / (8 * 1.3) and -0.2 - 0.1^2 / (8 * 0.5)
+    assert amplitude(t, v) == pytest.approx(0.5 * (0.7 + 0.01 / 10.4 + 0.2 + 0.01 / 4.0), rel=1e-9)
+
+
+@pytest.mark.parametrize("step", [4e-12, 2e-12])
+def test_amplitude_between_samples(step):
+    # One period of 12 GHz at the frequency benches' step, its peak half a step off the grid
+    t = np.arange(0, 100e-12, step)
+    v = 0.5 * np.cos(2 * np.pi * 12e9 * (t - 50e-12 - step / 2))
+    assert 0.5 * (np.max(v) - np.min(v)) < 0.5 * (1 - 1e-3)
+    assert amplitude(t, v) == pytest.approx(0.5, rel=3e-4)
 
 
 def test_amplitude_window():
