@@ -810,5 +810,5 @@ the tune windows read its 1 V amplitude 0.27 to 0.36 % low, outside its
 samples and a 10 GHz peak falls up to half a step off the grid (0.8 % at
 12 GHz). Each extreme is now read from the parabola through the extreme
 sample and its two neighbours, which gives a 12 GHz cosine at 4 ps within
-0.02 %. The swing, stress-free readings of the tune, noise, cal and divide
+0.02 %. The swing readings of the tune, noise, cal and divide
 benches rise by at most that sampling loss.
