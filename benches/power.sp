@@ -1,6 +1,6 @@
 MANOR supply power of every transistor block at a fixed code
 * ------------------------------------------------------------------------------
-* power.sp    Supply power at code 32, total and by block
+* power.sp    Supply power at one band code, total and by block
 * ------------------------------------------------------------------------------
 
 .include ../spice/manor.spice
@@ -21,18 +21,25 @@ cibias    ibias    0  1p
 ven       en_src   0  {vdd}
 ren       en_src   en 50
 
+* 40 MHz reference, which clocks the swing comparator
+vref      ref_src  0  pulse(0 {vdd} 2n 100p 100p 12.4n 25n)
+rref      ref_src  ref  50
+cref      ref      0    20f
+
 vvtune    vtune_src 0 {vdd/2}
 rvtune    vtune_src vtune 2k
 
-* code 32 and park high, as the logic holds them before a search
+* Band code 32 and park high, as the logic holds them before a search,
+* unless a row sets another code
+.param band=32
 vpark     park_src 0  {vdd}
 rpark     park_src park 100
-vband0    b0 0 0
-vband1    b1 0 0
-vband2    b2 0 0
-vband3    b3 0 0
-vband4    b4 0 0
-vband5    b5 0 {vdd}
+vband0    b0 0 {vdd*(floor(band/1)  - 2*floor(band/2))}
+vband1    b1 0 {vdd*(floor(band/2)  - 2*floor(band/4))}
+vband2    b2 0 {vdd*(floor(band/4)  - 2*floor(band/8))}
+vband3    b3 0 {vdd*(floor(band/8)  - 2*floor(band/16))}
+vband4    b4 0 {vdd*(floor(band/16) - 2*floor(band/32))}
+vband5    b5 0 {vdd*(floor(band/32) - 2*floor(band/64))}
 rband0    b0 band0 100
 rband1    b1 band1 100
 rband2    b2 band2 100
@@ -53,8 +60,8 @@ ramp2     a2 amp2 100
 ramp3     a3 amp3 100
 ramp4     a4 amp4 100
 
-xdut vdd 0 ibias vtune en park band0 band1 band2 band3 band4 band5 amp0 amp1 amp2 amp3 amp4
-+ carp carn div64 manor_analog
+xdut vdd 0 ibias vtune en park ref band0 band1 band2 band3 band4 band5 amp0 amp1 amp2 amp3 amp4
++ carp carn div64 above manor_analog
 
 * ------------------------------------------------------------------------------
 * Loads
@@ -64,6 +71,9 @@ iload     vdd_load ibias_load 100u
 xloadbias ibias_load vdd_load 0 0 0 0 0 tail_load buf_load div_load det_load vdd_load 0 bias
 xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
 cdiv64    div64 0 10f
+xabovep   abovein above vdd_load vdd_load sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xaboven   abovein above 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cabove    above 0 10f
 
 * ------------------------------------------------------------------------------
 * Run from a full-amplitude tank

@@ -11,14 +11,16 @@ from manor.waveform import read_wrdata
 CODES = (0, 63)
 NODES = (["outp", "outn", "tail", "ntail"] + [f"xp{bit}" for bit in range(6)]
          + [f"xn{bit}" for bit in range(6)] + [f"gate{bit}" for bit in range(6)]
-         + [f"bias{bit}" for bit in range(6)])
+         + [f"bias{bit}" for bit in range(6)] + ["detector_gp", "detector_gn", "pk"])
 DEVICES = {"pair_m1": ("outp", "outn", "tail"), "pair_m2": ("outn", "outp", "tail"),
            "tail": ("tail", "ntail", "0")}
 for bit in range(6):
     DEVICES[f"switch{bit}"] = (f"xp{bit}", f"gate{bit}", f"xn{bit}")
     DEVICES[f"shunt{bit}p"] = (f"xp{bit}", f"gate{bit}", f"bias{bit}")
     DEVICES[f"shunt{bit}n"] = (f"xn{bit}", f"gate{bit}", f"bias{bit}")
-GROUPS = {"pair": ("pair_m1", "pair_m2"), "tail": ("tail",),
+DEVICES["follower_p"] = ("0", "detector_gp", "pk")
+DEVICES["follower_n"] = ("0", "detector_gn", "pk")
+GROUPS = {"pair": ("pair_m1", "pair_m2"), "tail": ("tail",), "follower": ("follower_p", "follower_n"),
           "switch": tuple(f"switch{bit}" for bit in range(6)),
           "shunt": tuple(f"shunt{bit}{side}" for bit in range(6) for side in "pn")}
 

@@ -1,6 +1,6 @@
 MANOR device stress testbench
 * ------------------------------------------------------------------------------
-* stress.sp    Peak device voltages of pair, tail and bank switches
+* stress.sp    Peak device voltages of pair, tail, bank and detector
 * ------------------------------------------------------------------------------
 
 .include vco.inc
@@ -55,6 +55,7 @@ save v(outp) v(outn) v(xcore.tail) v(ntail)
 + v(xp0) v(xp1) v(xp2) v(xp3) v(xp4) v(xp5) v(xn0) v(xn1) v(xn2) v(xn3) v(xn4) v(xn5)
 + v(xbank.gate0) v(xbank.gate1) v(xbank.gate2) v(xbank.gate3) v(xbank.gate4) v(xbank.gate5)
 + v(xbank.bias0) v(xbank.bias1) v(xbank.bias2) v(xbank.bias3) v(xbank.bias4) v(xbank.bias5)
++ v(xdet.gp) v(xdet.gn) v(pk)
 
 foreach code 0 63
   let level = supply * $code / 63
@@ -71,6 +72,7 @@ foreach code 0 63
 + v(xp0) v(xp1) v(xp2) v(xp3) v(xp4) v(xp5) v(xn0) v(xn1) v(xn2) v(xn3) v(xn4) v(xn5)
 + v(xbank.gate0) v(xbank.gate1) v(xbank.gate2) v(xbank.gate3) v(xbank.gate4) v(xbank.gate5)
 + v(xbank.bias0) v(xbank.bias1) v(xbank.bias2) v(xbank.bias3) v(xbank.bias4) v(xbank.bias5)
++ v(xdet.gp) v(xdet.gn) v(pk)
   destroy all
 end
 rusage

@@ -4,7 +4,8 @@
 
 * The testbench drives vdd, ibias, en, park, vtune and band0 to band5. The
 * tail DAC's lines are driven here from .param amp, which a bench or a row's
-* at may set (16 is the tail current with amp_en low).
+* at may set (16 is the tail current with amp_en low). The amplitude detector
+* and comparator load the tank as they do in MANOR.
 
 .param amp=16
 
@@ -34,3 +35,18 @@ xmux    vtune park vt vdd 0                                           tune_mux
 xbuf    outp outn carp carn nbuf vdd 0                                cml_buffer
 xdiv    carp carn halfp halfn ndiv vdd 0                              cml_div2
 xnext   carp carn nextp nextn ndiv vdd 0                              cml_div2
+
+* Amplitude detector and comparator
+* The comparator's clock is held high, in reset, because no bench that
+* includes this file reads its decision. The tank sees only the detector,
+* whose load does not depend on the clock, and the 40 MHz edges would only
+* add time points to every run.
+xdet    outp outn pk rep ndet vdd 0                                   amp_detect
+xcmp    pk rep ref above ndet vdd 0                                   amp_compare
+vref    ref_in 0 {vdd}
+rref    ref_in ref 50
+
+* above drives one logic input and its route
+xlogicp logic above vdd vdd sg13_lv_pmos w=1u l=0.13u ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xlogicn logic above 0 0 sg13_lv_nmos w=0.5u l=0.13u ad=0.17p as=0.17p pd=1.68u ps=1.68u
+cabove  above 0 10f

@@ -70,7 +70,7 @@ XAP4  ampb4 amp4  vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  p
 XN3   ntail ntail vss   vss  sg13_lv_nmos  w=20u  l=1u     ng=8   ad=3.8p   as=4.55p   pd=23.04u  ps=28.64u
 XN4   nbuf  nbuf  vss   vss  sg13_lv_nmos  w=2.5u l=0.5u   ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u
 XN5   ndiv  ndiv  vss   vss  sg13_lv_nmos  w=2.5u l=0.5u   ad=0.85p  as=0.85p  pd=5.68u  ps=5.68u
-XN9   ndet  ndet  vss   vss  sg13_lv_nmos  w=1.25u l=0.5u  ad=0.425p as=0.425p pd=3.18u  ps=3.18u
+XN9   ndet  ndet  vss   vss  sg13_lv_nmos  w=10u  l=2u     ng=5   ad=2.04p  as=2.04p   pd=12.44u  ps=12.44u
 
 * Line clamps while disabled
 XN6   ntail enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u

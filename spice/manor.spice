@@ -8,8 +8,8 @@
 * Analog core: bias, tank, pair, carrier path and divider chain
 * ------------------------------------------------------------------------------
 
-.subckt manor_analog vdd vss ibias vtune en park band0 band1 band2 band3 band4 band5
-+ amp0 amp1 amp2 amp3 amp4 carp carn div64
+.subckt manor_analog vdd vss ibias vtune en park ref band0 band1 band2 band3 band4 band5
++ amp0 amp1 amp2 amp3 amp4 carp carn div64 above
 
 * bias
 xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd vss  bias
@@ -22,6 +22,10 @@ xbank   xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5
 +       band0 band1 band2 band3 band4 band5 vdd vss                 bank_switch
 xvar    outp outn vt vdd vss                                        varactor
 xmux    vtune park vt vdd vss                                       tune_mux
+
+* swing detector and comparator
+xdet    outp outn pk rep ndet vdd vss                               amp_detect
+xcmp    pk rep ref above ndet vdd vss                               amp_compare
 
 * carrier path
 xbuf    outp outn carp carn nbuf vdd vss                            cml_buffer
