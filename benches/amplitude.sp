@@ -46,24 +46,10 @@ vstart  start_in 0 PWL(0 0 {start_at} 0 {start_at + 100p} {vdd})
 rstart  start_in start 1k
 
 * ------------------------------------------------------------------------------
-* Circuit, as benches/vco.inc with the DAC code from the search
+* Circuit, with the DAC code from the search
 * ------------------------------------------------------------------------------
 
-xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd 0  bias
-xcoil   outp outn vdd                                                 coil
-xcore   outp outn ntail 0                                             vco_core
-xarray  outp outn xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5 0   cap_array
-xbank   xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5
-+       band0 band1 band2 band3 band4 band5 vdd 0                     bank_switch
-xvar    outp outn vt vdd 0                                            varactor
-xmux    vtune park vt vdd 0                                           tune_mux
-
-xbuf    outp outn carp carn nbuf vdd 0                                cml_buffer
-xdiv    carp carn halfp halfn ndiv vdd 0                              cml_div2
-xnext   carp carn nextp nextn ndiv vdd 0                              cml_div2
-
-xdet    outp outn pk rep ndet vdd 0                                   amp_detect
-xcmp    pk rep ref above ndet vdd 0                                   amp_compare
+.include analog.inc
 
 * Amplitude search alone, its code lines into the DAC through the route
 xamp    ref en start above amp0 amp1 amp2 amp3 amp4 amp_done vdd 0   manor_amp_cosim
