@@ -31,26 +31,31 @@ XP4   ndet  pref  vdd   vdd  sg13_lv_pmos  w=5u   l=1u     ng=2   ad=0.95p  as=1
 * Tail line DAC
 * ------------------------------------------------------------------------------
 
-* ntail takes a fixed part of 16 fingers and binary groups of 1 to 16
-* fingers, 12.5 uA each (the reference diode's own 2.5 um by 1 um), into a
-* diode of eight tail fingers, because the diode's area sets most of the
-* tail's mismatch. amp = 16 gives 32 fingers, 400 uA as before the DAC.
-* Each group reaches ntail through a PMOS switch of 4 um a finger. Its gate
-* sees only the ntail level, so at slow 1 um a finger dropped about 0.13 V
-* and cut the tail current by 2.5 %. The fixed part has an always-on copy, so
-* every source sees the same drain voltage.
-XPF   dacf  pref  vdd   vdd  sg13_lv_pmos  w=40u  l=1u     ng=16  ad=7.6p   as=8.35p   pd=46.08u  ps=51.68u
-XSF   ntail vss   dacf  vdd  sg13_lv_pmos  w=64u  l=0.13u  ng=16  ad=12.16p as=13.36p  pd=70.08u  ps=78.68u
-XPA0  daca0 pref  vdd   vdd  sg13_lv_pmos  w=2.5u l=1u     ng=1   ad=0.85p  as=0.85p   pd=5.68u   ps=5.68u
-XSA0  ntail ampb0 daca0 vdd  sg13_lv_pmos  w=4u   l=0.13u  ng=1   ad=1.36p  as=1.36p   pd=8.68u   ps=8.68u
-XPA1  daca1 pref  vdd   vdd  sg13_lv_pmos  w=5u   l=1u     ng=2   ad=0.95p  as=1.7p    pd=5.76u   ps=11.36u
-XSA1  ntail ampb1 daca1 vdd  sg13_lv_pmos  w=8u   l=0.13u  ng=2   ad=1.52p  as=2.72p   pd=8.76u   ps=17.36u
-XPA2  daca2 pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
-XSA2  ntail ampb2 daca2 vdd  sg13_lv_pmos  w=16u  l=0.13u  ng=4   ad=3.04p  as=4.24p   pd=17.52u  ps=26.12u
-XPA3  daca3 pref  vdd   vdd  sg13_lv_pmos  w=20u  l=1u     ng=8   ad=3.8p   as=4.55p   pd=23.04u  ps=28.64u
-XSA3  ntail ampb3 daca3 vdd  sg13_lv_pmos  w=32u  l=0.13u  ng=8   ad=6.08p  as=7.28p   pd=35.04u  ps=43.64u
-XPA4  daca4 pref  vdd   vdd  sg13_lv_pmos  w=40u  l=1u     ng=16  ad=7.6p   as=8.35p   pd=46.08u  ps=51.68u
-XSA4  ntail ampb4 daca4 vdd  sg13_lv_pmos  w=64u  l=0.13u  ng=16  ad=12.16p as=13.36p  pd=70.08u  ps=78.68u
+* ntail takes a fixed part of 100 uA and binary groups of 1 to 16 steps of
+* 18.75 uA into a diode of eight tail fingers, because the diode's area sets
+* most of the tail's mismatch. amp = 16 gives 400 uA as before the DAC, and
+* amp = 31 about 1.65 times that.
+* The fixed part has the reference diode's own 2.5 um by 1 um fingers, 12.5 uA
+* each. A step is one finger of 3.85 um by 1 um. At 3.75 um, 1.5 reference
+* fingers, amp = 16 gave 1.6 % less tail current than the former 32 fingers
+* at typ. At 3.85 um it is within 0.2 % at typ, slow and fast (DC runs of
+* bias and core).
+* Each source reaches ntail through a PMOS switch of 4 um per 12.5 uA (6 um a
+* step). Its gate sees only the ntail level, so at slow 1 um per 12.5 uA
+* dropped about 0.13 V and cut the tail current by 2.5 %. The fixed part has
+* an always-on copy, so every source sees the same drain voltage.
+XPF   dacf  pref  vdd   vdd  sg13_lv_pmos  w=20u     l=1u     ng=8   ad=3.8p    as=4.55p   pd=23.04u   ps=28.64u
+XSF   ntail vss   dacf  vdd  sg13_lv_pmos  w=32u     l=0.13u  ng=8   ad=6.08p   as=7.28p   pd=35.04u   ps=43.64u
+XPA0  daca0 pref  vdd   vdd  sg13_lv_pmos  w=3.85u   l=1u     ng=1   ad=1.31p   as=1.31p   pd=8.38u    ps=8.38u
+XSA0  ntail ampb0 daca0 vdd  sg13_lv_pmos  w=6u      l=0.13u  ng=1   ad=2.04p   as=2.04p   pd=12.68u   ps=12.68u
+XPA1  daca1 pref  vdd   vdd  sg13_lv_pmos  w=7.7u    l=1u     ng=2   ad=1.46p   as=2.62p   pd=8.46u    ps=16.76u
+XSA1  ntail ampb1 daca1 vdd  sg13_lv_pmos  w=12u     l=0.13u  ng=2   ad=2.28p   as=4.08p   pd=12.76u   ps=25.36u
+XPA2  daca2 pref  vdd   vdd  sg13_lv_pmos  w=15.4u   l=1u     ng=4   ad=2.93p   as=4.08p   pd=16.92u   ps=25.22u
+XSA2  ntail ampb2 daca2 vdd  sg13_lv_pmos  w=24u     l=0.13u  ng=4   ad=4.56p   as=6.36p   pd=25.52u   ps=38.12u
+XPA3  daca3 pref  vdd   vdd  sg13_lv_pmos  w=30.8u   l=1u     ng=8   ad=5.85p   as=7.01p   pd=33.84u   ps=42.14u
+XSA3  ntail ampb3 daca3 vdd  sg13_lv_pmos  w=48u     l=0.13u  ng=8   ad=9.12p   as=10.92p  pd=51.04u   ps=63.64u
+XPA4  daca4 pref  vdd   vdd  sg13_lv_pmos  w=61.6u   l=1u     ng=16  ad=11.7p   as=12.86p  pd=67.68u   ps=75.98u
+XSA4  ntail ampb4 daca4 vdd  sg13_lv_pmos  w=96u     l=0.13u  ng=16  ad=18.24p  as=20.04p  pd=102.08u  ps=114.68u
 
 * Switch drive, a switch is on while its bit is high
 XAN0  ampb0 amp0  vss   vss  sg13_lv_nmos  w=0.5u l=0.13u  ad=0.17p  as=0.17p  pd=1.68u  ps=1.68u
