@@ -6,7 +6,7 @@ MANOR amplitude search, first two decisions on transistors
 .include ../rtl/manor_amp_cosim.spice
 
 .param code=63 sheet_typ=260
-.param first=2n start_at=38n stop=308n
+.param first=2n start_at=15n stop=236n
 .csparam tstop={stop} supply={vdd} band_code={code} sheet={rsh_rppd} typical_sheet={sheet_typ}
 
 * ------------------------------------------------------------------------------
@@ -36,14 +36,28 @@ rb3     band3_in band3 50
 rb4     band4_in band4 50
 rb5     band5_in band5 50
 
-* 40 MHz reference, 100 ps edges
-vref    ref_in 0 PULSE(0 {vdd} {first} 100p 100p 12.4n 25n)
+* Reference, 100 ps edges
+* It runs at 100 MHz up to the cycle whose evaluation the first decision
+* takes, so that reset, start and the first three waits, in which the kicked
+* tank only settles, take 50 ns in place of 125 ns. Every later cycle is the
+* 40 MHz reference, so the wait after the first code change is the search's
+* own 100 ns.
+vfast   fast 0 PULSE(0 {vdd} {first} 100p 100p 4.9n 10n)
+vslow   slow 0 PULSE(0 {vdd} {first + 50n} 100p 100p 12.4n 25n)
+bref    ref_in 0 V = time < {first + 49n} ? v(fast) : v(slow)
 rref    ref_in ref 50
 cref    ref 0 20f
 
-* The search starts once the tank and the hold node have settled
+* Search start, after the logic's reset synchroniser has released
 vstart  start_in 0 PWL(0 0 {start_at} 0 {start_at + 100p} {vdd})
 rstart  start_in start 1k
+
+* The logic's enable rises just after the run starts, because its reset
+* acts on the falling edge only and a level held from the start leaves the
+* search unknown. The analog blocks are enabled from the start, for the
+* kicked tank.
+vlogic  logic_in 0 PWL(0 0 0.5n 0 0.6n {vdd})
+rlogic  logic_in logic_en 50
 
 * ------------------------------------------------------------------------------
 * Circuit, with the DAC code from the search
@@ -52,7 +66,7 @@ rstart  start_in start 1k
 .include analog.inc
 
 * Amplitude search alone, its code lines into the DAC through the route
-xamp    ref en start above amp0 amp1 amp2 amp3 amp4 amp_done vdd 0   manor_amp_cosim
+xamp    ref logic_en start above amp0 amp1 amp2 amp3 amp4 amp_done vdd 0   manor_amp_cosim
 camp0   amp0 0 10f
 camp1   amp1 0 10f
 camp2   amp2 0 10f

@@ -149,8 +149,11 @@ XCn5_31  outn  xn5  cap_cmim  w=2.9u  l=2.9u
 XCpD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 XCnD     vss   vss   cap_cmim  w=2.9u  l=2.9u
 
-* Trim pad, 25 fF a side, set from the extracted core
-* It centres the band between code 0 at fast and code 63 at slow.
-XTP      outp  vss  cap_cmim  w=4.05u  l=4.05u
-XTN      outn  vss  cap_cmim  w=4.05u  l=4.05u
+* Trim pad, 20.6 fF a side, set from the extracted core
+* It centres the band between code 0 at fast and code 63 at slow. It was
+* 25.3 fF (4.05 um) before amp_detect, whose 4.7 fF a side (code 32 at typ,
+* from the tank's shift of 0.244 % with and without it) is taken out here
+* so that the band stays where it was.
+XTP      outp  vss  cap_cmim  w=3.65u  l=3.65u
+XTN      outn  vss  cap_cmim  w=3.65u  l=3.65u
 .ends cap_array
