@@ -7,10 +7,10 @@ MANOR amplitude trip testbench
 * 1.0 V times the threshold resistor's corner ratio, and each comparator
 * decision is read at the next rising ref edge. With settle = 1 the amplitude
 * then steps down and back up by one DAC step's swing, for the hold node's
-* settling. The ramp holds six decisions across +/-3 %, so the trip is read
-* to +/-0.5 %.
+* settling. The ramp holds nine decisions 1 % apart from -4 % to +4 %, so
+* the trip is read to +/-0.5 %.
 .param ftank=10.5e9 sheet_typ=260 settle=0
-.param start=30n ramp=150n hold=110n span=0.03 step=0.05
+.param start=30n ramp=226n hold=110n span=0.045 step=0.05
 .param spread={span} ramp_time={ramp} settling={settle}
 .param centre={rsh_rppd / sheet_typ}
 .param low={centre * (1 - spread)} high={centre * (1 + spread)}
