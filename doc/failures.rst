@@ -682,3 +682,56 @@ slightly different threshold, so the load that stands for a circuit outside
 MANOR had changed. The replica's size is now the parameter nmirror, which
 the stand-in sets to 2 (the 2 um diode at 100 uA) and MANOR's own dividers
 leave at 1.
+
+58. Tail DAC step of 1.5 reference fingers
+------------------------------------------
+
+The re-divided tail DAC (a fixed 100 uA and steps of 18.75 uA) first used
+one 3.75 um by 1 um finger a step, 1.5 times the reference diode's 2.5 um
+finger. At amp = 16 it gave 3.304 mA of tail current at typ against the
+former 3.359 mA, 1.6 % low, because the wider finger carries less current
+per um than the reference finger (DC runs of bias and core). A step is now
+one finger of 3.85 um, which gives 3.362 mA at typ, 2.984 mA at slow and
+3.640 mA at fast, each within 0.2 % of the former DAC at amp = 16.
+
+59. Amplitude threshold over the corners
+----------------------------------------
+
+The trip bench found the detector and comparator tripping at 1.039 V at
+slow against the 1.090 V that the threshold resistor's corner calls for
+(4.67 % low), and above 0.979 V at fast against 0.910 V (more than 7.6 %
+high, the top of a ramp of +/-10 %). The amplitude bench at slow, code 63,
+read a swing of 1.0285 V as above a target of 1.0894 V, one decision error.
+The threshold current is not constant over the corners although ibias is
+ideal. The ndet line current read 23.18, 24.57 and 25.61 uA at slow, typ
+and fast (DC runs), and most of that comes from XN1 of bias, whose drain
+sits on pref at 0.36 V at slow and 0.68 V at fast while its diode XN0 sits
+at 0.60 and 0.55 V. The fix is a cascode on XN1 or a cascoded branch of
+its own for the ndet line, so that the threshold follows ibias times rppd.
+It changes the tail chain and is not made yet, so trip_corner_error and
+amplitude stay unmet at slow and fast.
+
+60. Amplitude threshold mismatch
+--------------------------------
+
+Over 8 mismatch samples at typ the trip read 0.48 to 2.507 % from its
+expected swing (sigma of the trip 1.8 %), three samples over the 2 % of
+trip_error. DC runs over 16 seeds gave a threshold sigma of 2.0 %, so the
+threshold current dominates. Its mirror devices XN9 and XNT of the ndet
+line (2 um by 2 um fingers) run near weak inversion. Fingers of 2 um by 6 um
+with a 50 uA ndet line cut the threshold sigma to 1.17 % over the same seeds,
+of which about 0.9 % is left in the XN0 to XN1 and XP0 to XP4 mirrors. The
+longer fingers also moved the threshold at fast by 2.7 % against typ,
+because XNT then sits near the edge of saturation with 0.35 V on its drain,
+so they were not taken. The fix of note 59 and larger XN1 and XP4 devices
+are needed together.
+
+61. Stress at the DAC's top code
+--------------------------------
+
+The stress bench at fast with amp = 31 read 1.5325 V across the pair at
+code 63 (1.49 V of swing), over the 1.5 V of the lv devices. The search does
+not reach amp = 31 at code 63, because it steps up only from a code that
+read below the target and amp = 24 already gives 1.28 V there. The row
+device_stress_amp runs the stress bench at amp = 24, the highest code that
+one step up from the middle code reaches, and reads 1.3483 V.
