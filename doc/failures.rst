@@ -706,9 +706,12 @@ The threshold current is not constant over the corners although ibias is
 ideal. The ndet line current read 23.18, 24.57 and 25.61 uA at slow, typ
 and fast (DC runs), and most of that comes from XN1 of bias, whose drain
 sits on pref at 0.36 V at slow and 0.68 V at fast while its diode XN0 sits
-at 0.60 and 0.55 V. The fix is a cascode on XN1 or a cascoded branch of
-its own for the ndet line, so that the threshold follows ibias times rppd.
-It changes the tail chain and is not made yet, so trip_corner_error and
+at 0.60 and 0.55 V. A cascode on XN1 has no room at slow, where pref sits
+at 0.36 V. XN0 and XN1 at 8 um length (four times the area at the same
+density) still left the ndet current 4.2 % low at slow and 3.0 % high at
+fast (DC runs), and they would move the tail current at every corner too.
+The threshold current needs a branch of its own whose mirror drains sit at
+their diodes' voltages. It is not designed yet, so trip_corner_error and
 amplitude stay unmet at slow and fast.
 
 60. Amplitude threshold mismatch
