@@ -711,8 +711,8 @@ at 0.36 V. XN0 and XN1 at 8 um length (four times the area at the same
 density) still left the ndet current 4.2 % low at slow and 3.0 % high at
 fast (DC runs), and they would move the tail current at every corner too.
 The threshold current needs a branch of its own whose mirror drains sit at
-their diodes' voltages. It is not designed yet, so trip_corner_error and
-amplitude stay unmet at slow and fast.
+their diodes' voltages. It is not designed yet, so trip_corner_error stays
+unmet at slow and fast, and amplitude at slow.
 
 60. Amplitude threshold mismatch
 --------------------------------
