@@ -10,7 +10,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from manor import calibration, model, phase_noise, swing
+from manor import amplitude, calibration, model, phase_noise, swing
 from manor.logic import IcarusError, compile_testbench, run_testbench
 from manor.tuning import read_runs, supply_from_levels, tune_table
 
@@ -113,14 +113,14 @@ def frequency_runs(folder):
 
 
 def tail_runs(folder, supply):
-    """Tail current of every DAC code, {amp: A}, from a pair held at vdd at the line's bias."""
+    """Tail current of every DAC code, {amp: A}, from a pair held at vdd at the line's bias, and the rppd sheet."""
     deck = [
         "MANOR cal testbench, tail current against the DAC code", *cells(),
         f"vsup vdd 0 {supply}", "ibias vdd ibias 100u", f"ven en 0 {supply}",
         *(f"vamp{bit} amp{bit} 0 0" for bit in range(swing.AMP_BITS)),
         "xbias ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd 0 bias",
         "xpair pairp pairn ntail 0 vco_core", "vpairp vdd pairp 0", "vpairn vdd pairn 0",
-        ".control",
+        ".csparam sheet={rsh_rppd}", ".control", "echo rppd_sheet $&sheet",
     ]
     for amp in range(swing.AMP_CODES):
         deck += [*bit_levels("vamp", amp, swing.AMP_BITS, supply), "op",
@@ -130,7 +130,10 @@ def tail_runs(folder, supply):
     currents = {}
     for match in re.finditer(r"^tail_current (\d+) (\S+)$", text, re.M):
         currents[int(match[1])] = float(match[2])
-    return currents, seconds
+    sheet = re.search(r"^rppd_sheet (\S+)$", text, re.M)
+    if sheet is None:
+        sys.exit(f"no rppd sheet resistance in {folder / 'ngspice_tail.log'}")
+    return currents, float(sheet[1]), seconds
 
 
 def swing_runs(folder, points, middle, inductance, supply):
@@ -209,7 +212,7 @@ def main():
         print(f"fit code {code:2d} at {level:.4f} V: {error:+.4f} %")
 
     # Tail DAC and swing runs
-    currents, spent = tail_runs(folder, supply)
+    currents, sheet, spent = tail_runs(folder, supply)
     seconds += spent
     parameters |= swing.fit_tail(currents)
     mid = round(supply / 2, 4)
@@ -230,7 +233,9 @@ def main():
                                     model.swing_capacitance_change(parameters, middle[band][0],
                                                                    runs[(band, amp)][0]))
                                    for band, amp in SWING_FIT if runs[(band, amp)][2]])
-    parameters["target_swing_v"] = swing.TARGET_SWING_V
+    # The comparator's threshold is ibias in rppd, so the target follows the corner's resistor
+    parameters["target_swing_v"] = swing.TARGET_SWING_V * amplitude.threshold_ratio(sheet, temp_k - 273.15)
+    print(f"target swing {parameters['target_swing_v']:.4f} V, rppd {sheet:g} ohm/sq")
 
     place = folder.relative_to(ROOT) if folder.is_relative_to(ROOT) else folder
     model.write_parameters(folder / "model.params", parameters,

@@ -406,3 +406,161 @@ the en false path sound. The faults found are listed below.
        note 49).
      - flow bench (violations counts the router, the antenna check and every
        other rule of the deck)
+
+6. Review of the amplitude mode
+-------------------------------
+
+The amplitude mode (architecture section 9) came with three findings of the
+review of the later work. They are listed below with the fix as built and
+the test or run that covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The swing at amp = 16 falls to 0.51 V at code 0 at typ, so a 1.0 V
+       target cannot be reached at the low codes and the search runs to the
+       DAC's top. A tail at 1.375 times today's would draw about 20.8 mW at
+       typ, over the 20 mW of the power row.
+     - serious
+     - The carrier path was cut from 13.286 to 9.765 mW at typ (buffer at
+       5.0 mA, both CML dividers resized). The DAC's top code gives about
+       1.65 times the tail current of amp = 16 (DC runs of bias and core).
+       The amplitude mode's swing row reads
+       "0.88 to 1.15 V where the DAC's top reaches the target, else the top
+       code's own swing".
+     - rows carrier_power and power_amp (power bench at typ, band code 0,
+       amp = 31); amplitude bench; amp_swing (cal bench, model at every band
+       code and corner)
+   * - A3
+     - A linear search run to its landing on transistors takes about 22 min
+       a corner.
+     - moderate
+     - manor_amp is a binary search of five decisions. The amplitude bench
+       runs the first two decisions on transistors at codes 0 and 63 and
+       judges each against the swing that the run measures. The full search
+       is proven on the model.
+     - amplitude row at every corner; amp_swing, amp_cal_code,
+       amp_cal_time and amp_cal_contains (cal bench); CPU table of the README
+   * - A5
+     - The plan's error stack of 1.1, 1.03 and 1.025 gives 1.161 V, over its
+       own 1.15 V ceiling, and leaves out the detector's gain spread.
+     - lesser
+     - The detector and comparator are held to 2 % of the swing they should
+       trip at, which follows ibias in rppd at the corner, over 8 mismatch
+       samples and over the corners, with the coupling divider and follower
+       gain in the transistor runs. The model's target follows the same
+       threshold at each corner.
+     - rows trip_error (trip bench, 8 samples at typ), trip_corner_error
+       (trip bench at every corner) and amplitude; amp_swing
+
+The plan as built differs from section 9 in five ways: the carrier path's
+sizing, the DAC's split (100 uA fixed and 18.75 uA a step), a valley
+detector of PMOS followers, the recount of the landing code after the
+amplitude search, and the model's swing form. The changed plan was read,
+with the specification alone, by a reviewer who had no part in it and who
+worked the cases by hand. The power at typ with the DAC at its top, the
+comparator's metastability, the hold node's settling (about 13 ns for the
+largest step against 75 ns), the coupling divider over the MIM corner
+(+/-0.7 %) and the rounding of the recount with a quantised step were found
+sound. The faults found are listed below with what was done.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Seven band windows (44.8 us) and a recount window (6.4 us) take
+       about 53.6 us with the waits, over the 50 us of the specification.
+     - serious
+     - Already in the logic: with a recount to come, the band search gives
+       code 0 no window of its own, and the recount reads that code. The
+       longest calibration in the mode is 46.87 us.
+     - amp_cal_time (cal bench, every corner); logic bench (time of every
+       case, both modes)
+   * - P2
+     - From amp = 16 the first step up is to amp = 24, a current ratio of
+       1.374, not 1.2. A code that reads just under the target at amp = 16
+       visits about 1.26 V for 100 ns.
+     - serious
+     - No change. Only a code that reads below the target at amp = 16 steps
+       up, and code 63 reads above it, so code 63 at amp = 24 bounds every
+       swing that the search visits. The stress bench runs that case at the
+       fast corner. The steady swing is judged by amp_swing.
+     - device_stress_amp (stress bench at fast, amp = 24); amp_swing
+   * - P3
+     - The search was read as landing on the highest code below the target,
+       which with rppd 10 % low, one step and 2 % of error gives 0.848 V.
+     - moderate
+     - No change. manor_amp lands on the lowest code that reads above the
+       target (the code after the last decision read below, plus one). The
+       model's target follows rppd at each corner.
+     - logic bench (landing against the model's lowest code above, every
+       amplitude-mode case); amp_swing at every corner
+   * - P4
+     - Near the target a step of the DAC moves the swing by 3.6 to 3.9 %
+       at code 63, typ, against the plan's 2.5 %.
+     - moderate
+     - Not made. A sixth bit would fit the time after P1. The steady swing
+       window of 0.88 to 1.15 V, which the step budget serves, is judged
+       directly on the model at every band code and corner.
+     - amp_swing (cal bench, every corner)
+   * - P5
+     - Follower and mirror mismatch at the sizes of the first cut gives about
+       4 % at 3 sigma against 2 %.
+     - moderate
+     - The threshold current's mismatch dominated (2.0 % sigma over 16
+       seeds, doc/failures.rst). Its branch was redrawn (see the failure
+       notes of the threshold).
+     - trip_error (8 samples at typ)
+   * - P6
+     - A recount that moves the code past 0 or 63 wraps round, a negative
+       step moves the code the wrong way, and a count of 0 moves it far.
+     - serious
+     - The step is the absolute difference of the last two band windows'
+       counts, which are always neighbouring codes, the code stops at 0 and
+       63, and a step of 0 leaves it. A recount window that alone reads 0
+       moves the code towards 63, one code a cycle. The carrier is then
+       dead and no code is right, so this was left.
+     - logic bench and tests/rtl/manor_cal_tb.sv (moves up and down, both
+       ends, div64 stopped)
+   * - P7
+     - Code 0 at 9.49 GHz at amp = 16 moves to 9.54 GHz at amp = 31, so
+       9.5 GHz can fall outside its fine range in the mode.
+     - moderate
+     - The six targets, 9.5 and 11.8 GHz among them, are judged at the
+       landing amplitude code.
+     - amp_cal_contains (cal bench, every corner)
+   * - P8
+     - A DAC that follows the live amp_en pin moves the carrier after done,
+       and a short en pulse in the recount gives a short count.
+     - moderate
+     - amp_en is sampled with test and target, amp stays until the next
+       calibration, and en low resets the logic, the recount included.
+     - logic bench (amp_en changed between runs, en dropped in the recount
+       window); reset test
+   * - P9
+     - The phase-noise gain at code 0 at fast may sit near 3 dB.
+     - moderate
+     - The noise bench is run on transistors at code 0 at the landing
+       amplitude code at every corner.
+     - amp_phase_noise_gain (cal bench, every corner)
+   * - P10
+     - The DAC's top is not where the power reaches 20 mW.
+     - lesser
+     - A 20 mW top needs about twice the amp = 16 current, which a 5-bit
+       binary DAC with amp = 16 at 400 uA cannot give with a positive fixed
+       part (31/16 is the most), and it would widen the step. The top is
+       set by the step and stays under the power limit.
+     - power_amp (power bench at typ, band code 0, amp = 31)

@@ -642,7 +642,7 @@ by at most 0.018 %, KVCO by 0.6 % and the fine range by 0.44 % against
 2 ps, and it takes about 45 % less run time. benches/integration.inc now
 sets 4 ps.
 
-73. Swing runs from an included control block
+54. Swing runs from an included control block
 ---------------------------------------------
 
 The first swing runs looped over (band, amp) points in a control block of an
@@ -652,7 +652,7 @@ transient. The same block with a comment line first ran. The cal bench now
 writes the alter, tran and wrdata lines of every point into its generated
 deck, which also lets each point start from a kick of its own.
 
-74. Swing windows of 0.2 ns
+55. Swing windows of 0.2 ns
 ---------------------------
 
 The first cal bench with swing runs read five windows of 0.2 ns after 3 ns
@@ -660,7 +660,7 @@ of settling. Code 0 runs at 9.0 GHz, so a window held one rising crossing
 and the frequency reader stopped the bench. The windows are 0.3 ns, at
 least two periods at code 0, and a swing run takes 4.5 ns.
 
-75. Forms of the swing model
+56. Forms of the swing model
 ----------------------------
 
 Runs at codes 0, 32 and 63 with amp = 0, 8, 16, 24 and 31 at typ gave the
@@ -681,7 +681,7 @@ lambda V^2 to the tank's conductance, V (G + lambda V^2) =
 I sqrt(1 - G / gm), which gave 1.0 % rms and at most 2.2 % on the same
 runs.
 
-76. Frequency moves with the amplitude code
+57. Frequency moves with the amplitude code
 -------------------------------------------
 
 The same runs showed the carrier moving with the tail current: code 63
@@ -694,7 +694,7 @@ quadratic in the swing, with its own coefficients for the units switched
 on and off, fitted from the swing runs' frequencies against amp = 16. It
 agrees with the three held-out points within 0.09 % at every corner.
 
-77. Fine range in amplitude mode at fast
+58. Fine range in amplitude mode at fast
 ----------------------------------------
 
 The band search runs at amp = 16 and the amplitude search moves the tail
@@ -710,7 +710,7 @@ A band decision taken at the landing amplitude code
 needs one more count window, 6.6 us, which puts a calibration that ends at
 code 0 over the 50 us of the specification. The row stands unmet.
 
-78. Phase-noise gain of the amplitude mode at code 0
+59. Phase-noise gain of the amplitude mode at code 0
 ----------------------------------------------------
 
 At code 0 the DAC's top (amp 31) raises the tail current by 1.43 times and
@@ -721,10 +721,10 @@ slow and 2.4 dB at fast, against the 3 dB of the amp_phase_noise_gain row.
 The row stands unmet at typ and fast until the DAC's top gives more
 current.
 
-79. Recount of the landing code in amplitude mode
+60. Recount of the landing code in amplitude mode
 -------------------------------------------------
 
-The fine-range misses of note 77 came from the band search deciding at
+The fine-range misses of note 58 came from the band search deciding at
 amp = 16 while the code is used at the amplitude code that the search
 lands on afterwards. In normal mode with amp_en high, the logic now counts
 one more window at the landing code after amp_done, at the final
@@ -743,7 +743,7 @@ of 10.6 GHz from 32 to 34, and amp_contain_misses fell from 2 to 0. It is 0
 at typ and slow as well. amp_code_error is 1 at slow and fast, because the
 step and the recount are read from whole counts (3 to 7 a code), so the
 rounding can fall one code from the nearest at the final amplitude code.
-53. First divider at half its current
+61. First divider at half its current
 -------------------------------------
 
 The first try at the carrier path's power cut scaled the first divider to
@@ -754,9 +754,9 @@ larger divider. At ss, 85 C, 1.08 V, code 63, its output fell to 55 mV
 that do not scale with the divider, the 5 fF wire estimate on each latch
 node and the second divider's 19 fF input on its outputs, raised the time
 constant of the latch nodes by about 10 to 15 % (hand estimate). The first divider now runs at
-400 uA a clock device, and the second divider's input is 10 fF (note 56).
+400 uA a clock device, and the second divider's input is 10 fF (note 64).
 
-54. First divider with lower loads
+62. First divider with lower loads
 ----------------------------------
 
 The same 350 uA divider with 0.75 kohm loads in place of 0.97 kohm, which
@@ -764,7 +764,7 @@ speeds its latch nodes, did worse: 35 mV of output and a ratio of 1.91 at
 ss, 85 C, code 63. The swing fell to 0.26 V, and with it the gain of the
 latches. Every sizing since keeps the swing at 0.33 V.
 
-55. Buffer output pole at 4.5 mA
+63. Buffer output pole at 4.5 mA
 --------------------------------
 
 A buffer of 4.5 mA with 133 ohm loads kept 0.6 V of full swing and met
@@ -779,7 +779,7 @@ against 16.92, 14.95 and 19.56 GHz for the 6 mA buffer on commit 75ade57.
 The rows buffer_pole_typ, buffer_pole_slow and buffer_pole_fast hold each
 corner to the earlier figure.
 
-56. Second divider at 150 uA
+64. Second divider at 150 uA
 ----------------------------
 
 A second divider of 150 uA a clock device (3 um clock devices, 2.1 kohm
@@ -790,7 +790,7 @@ between it and failure. The second divider runs at 200 uA a clock device
 (4 um clock devices, 1.59 kohm loads, 24 fF coupling caps), which gives
 0.25 V into the converter at ss, 85 C, code 63.
 
-57. Smaller replica in the next divider's stand-in
+65. Smaller replica in the next divider's stand-in
 --------------------------------------------------
 
 The clock-bias replica of cml_div2 was halved to 50 uA with a 1 um diode.
@@ -801,7 +801,7 @@ MANOR had changed. The replica's size is now the parameter nmirror, which
 the stand-in sets to 2 (the 2 um diode at 100 uA) and MANOR's own dividers
 leave at 1.
 
-58. Tail DAC step of 1.5 reference fingers
+66. Tail DAC step of 1.5 reference fingers
 ------------------------------------------
 
 The re-divided tail DAC (a fixed 100 uA and steps of 18.75 uA) first used
@@ -812,7 +812,7 @@ per um than the reference finger (DC runs of bias and core). A step is now
 one finger of 3.85 um, which gives 3.362 mA at typ, 2.984 mA at slow and
 3.640 mA at fast, each within 0.2 % of the former DAC at amp = 16.
 
-59. Amplitude threshold over the corners
+67. Amplitude threshold over the corners
 ----------------------------------------
 
 The trip bench found the detector and comparator tripping at 1.039 V at
@@ -832,7 +832,7 @@ The threshold current needs a branch of its own whose mirror drains sit at
 their diodes' voltages. It is not designed yet, so trip_corner_error stays
 unmet at slow and fast, and amplitude at slow.
 
-60. Amplitude threshold mismatch
+68. Amplitude threshold mismatch
 --------------------------------
 
 Over 8 mismatch samples at typ the trip read 0.48 to 2.507 % from its
@@ -844,10 +844,10 @@ with a 50 uA ndet line cut the threshold sigma to 1.17 % over the same seeds,
 of which about 0.9 % is left in the XN0 to XN1 and XP0 to XP4 mirrors. The
 longer fingers also moved the threshold at fast by 2.7 % against typ,
 because XNT then sits near the edge of saturation with 0.35 V on its drain,
-so they were not taken. The fix of note 59 and larger XN1 and XP4 devices
+so they were not taken. The fix of note 67 and larger XN1 and XP4 devices
 are needed together.
 
-61. Stress at the DAC's top code
+69. Stress at the DAC's top code
 --------------------------------
 
 The stress bench at fast with amp = 31 read 1.5325 V across the pair at
@@ -857,7 +857,7 @@ read below the target and amp = 24 already gives 1.28 V there. The row
 device_stress_amp runs the stress bench at amp = 24, the highest code that
 one step up from the middle code reaches, and reads 1.3483 V.
 
-99. Swing read from samples at 4 ps
+70. Swing read from samples at 4 ps
 -----------------------------------
 
 With the frequency benches at a 4 ps step the test of a lossless LC ring in

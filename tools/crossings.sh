@@ -21,7 +21,7 @@ for run in "${runs[@]}"; do
     read -r name corners conditions <<<"$run"
     # A missed row ends signoff sim with status 1, and is recorded, not hidden
     signoff sim crossings/manor.toml "${benches[@]}" --corner "$corners" ${conditions:-} \
-        --samples 0 -j 3 --out "$out/$name" > "$out/$name.txt" 2>&1 &
+        --samples 0 -j "${CROSSING_JOBS:-3}" --out "$out/$name" > "$out/$name.txt" 2>&1 &
 done
 wait
 
