@@ -22,7 +22,7 @@ module manor_vco #(
     localparam real PI        = 3.141592653589793;
     localparam real REFERENCE = 1.0e10;
     localparam real MARGIN    = 0.2;
-    localparam int  COUNT     = 31;
+    localparam int  COUNT     = 32;
     localparam int  TOP       = 63;
 
     // The comparator's SR latch settles this long after a reference edge
@@ -40,6 +40,7 @@ module manor_vco #(
     real supply;
     real startup_delay;
     real tail_fixed;
+    real tail_bend;
     real tail_step [5];
     real coil_loss;
     real on_loss;
@@ -68,7 +69,7 @@ module manor_vco #(
                   "tail_bit_1_a", "tail_bit_2_a", "tail_bit_3_a", "tail_bit_4_a", "coil_loss_a_v",
                   "on_loss_a_v", "off_loss_a_v", "fixed_loss_a_v", "pair_gm_a_v", "pair_loss_a_v3",
                   "shift_on_f_v", "shift_on_f_v2", "shift_off_f_v", "shift_off_f_v2",
-                  "target_swing_v"};
+                  "target_swing_v", "tail_bend_a"};
         foreach (seen[slot]) seen[slot] = 1'b0;
 
         file = $fopen(path, "r");
@@ -109,6 +110,7 @@ module manor_vco #(
         shift_on              = '{values[26], values[27]};
         shift_off             = '{values[28], values[29]};
         target_swing          = values[30];
+        tail_bend             = values[31];
     endfunction
 
     // ------------------------------------------------------------------------------
@@ -175,7 +177,7 @@ module manor_vco #(
 
     function automatic real tail_current(input logic [4:0] level);
         real total;
-        total = tail_fixed;
+        total = tail_fixed + tail_bend * real'(level) * real'(level);
         for (int bit_index = 0; bit_index < 5; bit_index++)
             if (level[bit_index]) total += tail_step[bit_index];
         return total;

@@ -43,6 +43,7 @@ SWING = {
     "tail_bit_2_a":    0.391e-3,
     "tail_bit_3_a":    0.797e-3,
     "tail_bit_4_a":    1.581e-3,
+    "tail_bend_a":     -0.24e-6,
     "coil_loss_a_v":     2.2e-3,
     "on_loss_a_v":       3.1e-3,
     "off_loss_a_v":      1.2e-3,

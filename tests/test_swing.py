@@ -11,7 +11,7 @@ from manor import swing
 
 # Unequal bit weights and losses, so that a swapped bit or term shows
 TAIL = {"tail_fixed_a": 1.76e-3, "tail_bit_0_a": 0.099e-3, "tail_bit_1_a": 0.203e-3,
-        "tail_bit_2_a": 0.391e-3, "tail_bit_3_a": 0.797e-3, "tail_bit_4_a": 1.581e-3}
+        "tail_bit_2_a": 0.391e-3, "tail_bit_3_a": 0.797e-3, "tail_bit_4_a": 1.581e-3, "tail_bend_a": -0.24e-6}
 LOSS = {"coil_loss_a_v": 2.2e-3, "on_loss_a_v": 3.1e-3, "off_loss_a_v": 1.2e-3, "fixed_loss_a_v": -1.1e-3,
         "pair_gm_a_v": 3.8e-3, "pair_loss_a_v3": 0.6e-3}
 KNOWN = TAIL | LOSS
@@ -31,8 +31,8 @@ def currents(parameters):
 
 def test_tail_current_known():
     assert swing.tail_current(TAIL, 0) == pytest.approx(1.76e-3)
-    assert swing.tail_current(TAIL, 5) == pytest.approx(1.76e-3 + 0.099e-3 + 0.391e-3)
-    assert swing.tail_current(TAIL, 16) == pytest.approx(1.76e-3 + 1.581e-3)
+    assert swing.tail_current(TAIL, 5) == pytest.approx(1.76e-3 + 0.099e-3 + 0.391e-3 - 25 * 0.24e-6)
+    assert swing.tail_current(TAIL, 16) == pytest.approx(1.76e-3 + 1.581e-3 - 256 * 0.24e-6)
 
 
 def test_fit_tail_recovers_weights():

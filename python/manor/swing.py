@@ -26,7 +26,7 @@ TARGET_SWING_V = 1.0
 SWING_LOW_V = 0.88
 SWING_HIGH_V = 1.15
 
-TAIL_NAMES = ("tail_fixed_a", *(f"tail_bit_{bit}_a" for bit in range(AMP_BITS)))
+TAIL_NAMES = ("tail_fixed_a", *(f"tail_bit_{bit}_a" for bit in range(AMP_BITS)), "tail_bend_a")
 LOSS_NAMES = ("coil_loss_a_v", "on_loss_a_v", "off_loss_a_v", "fixed_loss_a_v", "pair_gm_a_v", "pair_loss_a_v3")
 SHIFT_NAMES = ("shift_on_f_v", "shift_on_f_v2", "shift_off_f_v", "shift_off_f_v2")
 NAMES = TAIL_NAMES + LOSS_NAMES + SHIFT_NAMES + ("target_swing_v",)
@@ -49,7 +49,7 @@ def _band_code(band):
 # ------------------------------------------------------------------------------
 
 def fit_tail(currents):
-    """Fixed part and five bit weights, in A, from the tail current of every code {amp: A}.
+    """Fixed part, five bit weights and a bend in the code's square, in A, from the tail current of every code.
 
     A weight that is not positive, or a code more than 2 % off the fitted sum,
     fails, because the DAC would then not be a binary one.
@@ -59,10 +59,11 @@ def fit_tail(currents):
     values = np.array([currents[code] for code in range(AMP_CODES)], dtype=float)
     if not np.all(np.isfinite(values)) or np.any(values <= 0):
         raise ValueError("a tail current is not a positive finite number")
-    matrix = np.column_stack([np.ones(AMP_CODES)] +
-                             [[code >> bit & 1 for code in range(AMP_CODES)] for bit in range(AMP_BITS)])
+    # The tail's output falls off as the line current rises, a term in the code's square
+    codes = np.arange(AMP_CODES)
+    matrix = np.column_stack([np.ones(AMP_CODES)] + [codes >> bit & 1 for bit in range(AMP_BITS)] + [codes ** 2])
     solution, *_ = np.linalg.lstsq(matrix, values, rcond=None)
-    if np.any(solution <= 0):
+    if np.any(solution[:-1] <= 0):
         raise ValueError(f"tail fit {solution} has a weight that is not positive")
     worst = float(np.max(np.abs(matrix @ solution / values - 1)))
     if worst > 0.02:
@@ -72,8 +73,8 @@ def fit_tail(currents):
 
 def tail_current(parameters, amp):
     amp = _amp_code(amp)
-    return parameters["tail_fixed_a"] + sum(parameters[f"tail_bit_{bit}_a"]
-                                            for bit in range(AMP_BITS) if amp >> bit & 1)
+    return (parameters["tail_fixed_a"] + parameters["tail_bend_a"] * amp * amp
+            + sum(parameters[f"tail_bit_{bit}_a"] for bit in range(AMP_BITS) if amp >> bit & 1))
 
 
 # ------------------------------------------------------------------------------
