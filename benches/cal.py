@@ -283,6 +283,11 @@ def main():
         handle.write(",".join(calibration.COLUMNS) + "\n")
         for row in targets:
             handle.write(",".join(f"{row[name]:.6g}" for name in calibration.COLUMNS) + "\n")
+    with open(folder / "amp_table.csv", "w") as handle:
+        handle.write("band,amp,swing_v,swing_amp16_v,top_swing_v,target_v\n")
+        for band, (amp, level, top, target, _) in sorted(searches.items()):
+            handle.write(f"{band},{amp},{level:.5f},{model.tank_swing(parameters, band, swing.AMP_MIDDLE):.5f},"
+                         f"{top:.5f},{target:.5f}\n")
     with open(folder / "model_table.csv", "w") as handle:
         handle.write(",".join(calibration.MODEL_COLUMNS) + "\n")
         levels = (model.MARGIN_V, supply / 2, supply - model.MARGIN_V)

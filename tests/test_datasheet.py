@@ -53,7 +53,7 @@ def run(tmp_path):
             (spec / "tune" / f"{corner}_half_{half}").mkdir(parents=True)
             shutil.copy(SAMPLE / f"tune_half{half}.csv", spec / "tune" / f"{corner}_half_{half}" / "tune_table.csv")
         (spec / "cal" / corner).mkdir(parents=True)
-        for name in ("cal_targets.csv", "model_table.csv", "model.params"):
+        for name in ("cal_targets.csv", "model_table.csv", "model.params", "amp_table.csv"):
             shutil.copy(SAMPLE / name, spec / "cal" / corner / name)
         cv = folder / "varactor" / "spec" / "cell_varactor" / corner
         cv.mkdir(parents=True)
@@ -217,7 +217,7 @@ def test_generator(run, tmp_path):
     out = tmp_path / "out"
     load_tool().main([str(run), "--out", str(out), "--name", "sample run"])
 
-    for name in ("tuning", "kvco", "varactor_cv", "calibration", "model_error"):
+    for name in ("tuning", "kvco", "varactor_cv", "calibration", "model_error", "amplitude"):
         assert 0 < (out / f"{name}.png").stat().st_size <= 60_000
 
     electrical = {row["Parameter"]: row for row in read_table(out / "electrical.csv")}
@@ -256,10 +256,12 @@ def test_noise_figure_missing_fails(run, tmp_path):
 
 
 @pytest.mark.parametrize("group, removed", [("calibration", "manor/spec/cal/slow"),
+                                            ("amplitude", "manor/spec/cal/fast/amp_table.csv"),
                                             ("logic", "manor/spec/flow"),
                                             ("varactor", "varactor/spec/cell_varactor/fast")])
 def test_missing_run_fails(run, tmp_path, group, removed):
-    shutil.rmtree(run / removed)
+    path = run / removed
+    path.unlink() if path.is_file() else shutil.rmtree(path)
     tool = load_tool()
     with pytest.raises(SystemExit, match=removed.split("/")[-1]):
         tool.main([str(run), "--out", str(tmp_path / "out"), "--only", group])

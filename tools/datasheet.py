@@ -20,13 +20,21 @@ from manor.model import read_parameters
 plt.switch_backend("Agg")
 
 ROOT = Path(__file__).resolve().parents[1]
-GROUPS = ("electrical", "tuning", "varactor", "noise", "calibration", "power", "area", "logic")
+GROUPS = ("electrical", "tuning", "varactor", "noise", "calibration", "amplitude", "power", "area", "logic")
 COLOURS = {"typ": "tab:green", "slow": "tab:blue", "fast": "tab:red"}
 BENCH_SOURCES = {"cal": "model", "logic": "RTL and model", "flow": "routed logic"}
 CORNER_COLUMNS = ["Parameter", "Limit", "Unit", *CORNERS, "Source"]
 TARGETS_GHZ = (9.5, 11.8)
 KVCO_LIMITS = (50, 350)
 MODEL_LIMIT_PCT = 0.5
+AMP_COLUMNS = ("band", "amp", "swing_v", "swing_amp16_v", "top_swing_v", "target_v")
+SWING_WINDOW_V = (0.88, 1.15)
+
+# Rows that compare the two modes, in the order of the datasheet's table
+MODE_ROWS = ("power", "power_amp", "carrier_power", "cal_time", "amp_cal_time", "cal_code", "amp_cal_code",
+             "phase_noise_code0", "phase_noise_code0_amp", "phase_noise_code63", "phase_noise_code63_amp",
+             "amp_phase_noise_gain", "amp_swing", "swing_model_agreement", "amplitude", "trip_error",
+             "trip_corner_error", "device_stress_amp")
 
 # cal_targets.csv gives frequencies to six digits, about 0.1 MHz
 ERROR_TOLERANCE_MHZ = 0.5
@@ -318,6 +326,51 @@ def calibration(run, out):
 
 
 # ------------------------------------------------------------------------------
+# Amplitude mode
+# ------------------------------------------------------------------------------
+
+def amplitude(run, out):
+    searches = {corner: checked(read_columns, need(run.corner_folder("cal", corner) / "amp_table.csv"),
+                                AMP_COLUMNS)
+                for corner in CORNERS}
+    figure, axes = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        rows = sorted(searches[corner], key=lambda row: row["band"])
+        codes = [row["band"] for row in rows]
+        axes.plot(codes, [row["swing_amp16_v"] for row in rows], "--", color=COLOURS[corner], linewidth=1,
+                  label=f"{corner}, amp_en low")
+        axes.plot(codes, [row["swing_v"] for row in rows], "-", color=COLOURS[corner], linewidth=1.2,
+                  label=f"{corner}, amplitude mode")
+    for level in SWING_WINDOW_V:
+        axes.axhline(level, color="grey", linewidth=0.6)
+    axes.set_xlabel("band code")
+    axes.set_ylabel("peak differential swing (V)")
+    axes.set_xlim(0, 63)
+    axes.grid(alpha=0.3)
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, out / "amplitude.png")
+
+    rows = []
+    for corner in CORNERS:
+        table = searches[corner]
+        reached = [row for row in table if row["top_swing_v"] > row["target_v"]]
+        rows.append({"Corner": corner, "Target (V)": f"{table[0]['target_v']:.3f}",
+                     "Codes that reach it": f"{len(reached)}",
+                     "Swing, amp_en low (V)": f"{min(row['swing_amp16_v'] for row in table):.3f} to "
+                                              f"{max(row['swing_amp16_v'] for row in table):.3f}",
+                     "Swing, mode (V)": f"{min(row['swing_v'] for row in table):.3f} to "
+                                        f"{max(row['swing_v'] for row in table):.3f}",
+                     "Amp codes": f"{min(row['amp'] for row in table):.0f} to {max(row['amp'] for row in table):.0f}"})
+    write_csv(out / "amplitude.csv", rows, list(rows[0]))
+
+    named = {spec["name"]: spec for spec in rows_of("manor.toml")}
+    missing = [name for name in MODE_ROWS if name not in named]
+    if missing:
+        raise SystemExit(f"datasheet: no row {', '.join(missing)} in signoff/")
+    write_csv(out / "amplitude_rows.csv", run.table("manor", [named[name] for name in MODE_ROWS]), CORNER_COLUMNS)
+
+
+# ------------------------------------------------------------------------------
 # Power, area and logic
 # ------------------------------------------------------------------------------
 
@@ -383,7 +436,8 @@ def main(argv):
     out.mkdir(parents=True, exist_ok=True)
 
     makers = {"electrical": electrical, "tuning": tuning, "varactor": varactor, "noise": noise,
-              "calibration": calibration, "power": power, "area": area, "logic": logic}
+              "calibration": calibration, "amplitude": amplitude, "power": power, "area": area,
+              "logic": logic}
     for group in GROUPS:
         if group in groups:
             makers[group](run, out)
