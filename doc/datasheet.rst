@@ -21,24 +21,28 @@ its capacitance.
 A CML buffer drives the carrier outputs (carp, carn) and a divide-by-64
 chain of two CML divide-by-2 stages, a CML-to-CMOS converter and four TSPC
 stages. The calibration logic counts div64 against the 40 MHz reference and
-runs a binary search of the band code each time en rises. It then passes
-vtune to the varactor and asserts done. The block diagram is shown below.
+runs a binary search of the band code each time en rises. With amp_en high
+it then runs a search of the tail current, so that the swing sits just
+above 1.0 V peak differential (section 8). It then passes vtune to the
+varactor and asserts done. The block diagram is shown below.
 
 .. code-block:: text
 
-    ibias ──► bias ── ntail, nbuf, ndiv ─────────────────────────────┐
-    en ─────►                                                         │
-           ┌──────────────── tank ──────────────────┐            ┌────▼──────┐  carp, carn
+    ibias ──► bias (tail DAC) ── ntail, nbuf, ndiv, ndet ────────────┐
+    en ─────►      ▲ amp[4:0]                                         │
+           ┌───────┼──────── tank ──────────────────┐            ┌────▼──────┐  carp, carn
            │ coil   cap_array + bank_switch         ├─ outp ────►│cml_buffer ├──► next divider
            │ vco_core (pair, tail)  varactor        ├─ outn ────►│           ├─► cml_div2 ─► cml_div2 ─► cml2cmos
-           └──────▲─────────────────▲───────────────┘            └───────────┘   ─► 4 x tspc_div2 ─► div64
+           └──────▲─────────────────▲──────┬────────┘            └───────────┘   ─► 4 x tspc_div2 ─► div64
               band[5:0]        vt ◄─ tune_mux ◄─ vtune, park                                │
-           ┌──────┴─────────────────┴──────────────── manor_cal ◄── ref, en, test, target ◄─┘
-           └─► done
+                  │                        └─► amp_detect ─► amp_compare ─► above           │
+           ┌──────┴─────────────────┴──── manor_cal + manor_amp ◄── ref, en, test, amp_en, target
+           └─► done, amp[4:0]                                                   ◄───────────┘
 
 The drawn core contains vco_core, varactor and cap_array. The coil, the bank
-switches, the tune multiplexer, the bias, the buffer and the divider chain are
-schematics with estimated wire loads.
+switches, the tune multiplexer, the bias, the amplitude detector and
+comparator, the buffer and the divider chain are schematics with estimated
+wire loads.
 
 2. Pins
 -------
@@ -80,17 +84,23 @@ the table below. Every analog pin is referred to vss.
    * - div64
      - out
      - Carrier divided by 64, CMOS levels
+   * - amp_en
+     - in
+     - Runs the amplitude search after the band search. Low holds amp at 16
    * - band[5:0]
      - out
      - Band code. A higher code is a higher frequency
+   * - amp[4:0]
+     - out
+     - Tail DAC code. amp = 16 gives the tail current of amp_en low
    * - done
      - out
      - Calibration finished. band is final and vtune reaches the varactor
 
-test and target are sampled together on the third reference edge after en
-rises and are held for the whole search. Both must be stable from the rising
-edge of en until 75 ns after it. A later change of either takes effect at
-the next rising edge of en.
+test, target and amp_en are sampled together on the third reference edge
+after en rises and are held for the whole search. All three must be stable from the rising
+edge of en until 75 ns after it. A later change of any of them takes effect
+at the next rising edge of en.
 
 3. Operating conditions
 -----------------------
@@ -325,7 +335,69 @@ with grey lines at 0.5 %. The held-out codes are circled.
 
 .. image:: datasheet/model_error.png
 
-8. Power
+8. Amplitude control
+--------------------
+
+8.1 Operation
+~~~~~~~~~~~~~
+
+With amp_en low the tail DAC holds amp = 16, the tail current of the design
+before the mode, and every row of the specification is judged in that mode.
+The swing then follows the tank's parallel resistance and falls from about
+1.05 V at code 63 to about 0.5 V at code 0 at typ. With amp_en high the band
+search runs at amp = 16 as before. manor_amp then searches the five bits of
+amp from 16, waiting four reference cycles (100 ns) before each decision,
+and lands on the lowest code whose swing reads above the target. The new
+tail current pulls the carrier, so in normal mode one more count window is
+taken at the landing code, and the band code is moved by the rounded
+difference from the target in units of the last band step. done rises after
+that. A code whose swing cannot reach the target lands on the DAC's top.
+
+The tail DAC is a fixed 100 uA and five binary steps of 18.75 uA in the
+ntail line, so amp = 16 gives the former 400 uA and the top code about 1.65
+times the tail current. amp_detect holds the lower valley of the two tank
+sides through two PMOS source followers AC-coupled to the tank, beside a
+replica follower that gives the level without signal. amp_compare compares
+their difference with 10 uA from ibias in an rppd resistor, so the target of
+1.0 V follows the resistor's corner, and a StrongARM latch clocked by ref
+gives above. The detector loads each tank side with about 4.7 fF, which was
+taken out of the trim pad of cap_array.
+
+8.2 Swing and phase noise
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plot below gives the steady swing against band code in both modes at the
+three corners. It comes from the model fitted to the transistor runs of the
+cal testbench, with the amplitude search of the logic run at every band
+code. The grey lines are the 0.88 to 1.15 V within which the mode must hold
+the swing where the DAC's top reaches the target.
+
+.. image:: datasheet/amplitude.png
+
+The ranges of the plot are given in the table below.
+
+.. csv-table::
+   :file: datasheet/amplitude.csv
+   :header-rows: 1
+
+8.3 Rows of both modes
+~~~~~~~~~~~~~~~~~~~~~~
+
+The table below compares the two modes on power, calibration time, landing
+code and phase noise at codes 0 and 63, and lists the mode's own rows. The
+phase-noise figures are Leeson estimates from the noise testbench's method
+at the amp code that the model's search lands on. The power in the mode is
+taken at band code 0 with the DAC at its top code, the largest tail current
+that the mode can set. The amplitude and trip rows are transistor runs of
+the tank with the detector and comparator (the amplitude testbench runs
+manor_amp through d_cosim for its first two decisions).
+
+.. csv-table::
+   :file: datasheet/amplitude_rows.csv
+   :header-rows: 1
+   :widths: 40 13 8 8 8 8 15
+
+9. Power
 --------
 
 The power testbench holds code 32 with park high, as the logic does before a
@@ -342,8 +414,8 @@ given in the table below.
    :file: datasheet/power.csv
    :header-rows: 1
 
-9. Area
--------
+10. Area
+--------
 
 The area of each drawn cell is the bounding box of the GDS that its analog
 configuration checked, and equals signoff's area figure for the cell. The

@@ -384,6 +384,8 @@ def power(run, out):
     blocks = {"core_mw": "core (pair and tail, from the coil's centre tap)", "buffer_mw": "CML buffer",
               "dividers_mw": "two CML divide-by-2 stages",
               "rest_mw": "converter, TSPC stages, bias and bank drivers (remainder)",
+              "converter_mw": "CML-to-CMOS converter alone (also in the remainder)",
+              "carrier_mw": "carrier path: buffer, CML dividers and converter",
               "total_mw": "every transistor block"}
     rows = [{"Block": blocks.get(name, name[:-3]),
              "Power (mW)": f"{value:.2f}", "Source": source}
