@@ -11,21 +11,24 @@ junctions and lowers their capacitance (the technique of the reference paper
 listed in section 7). A CML buffer drives the carrier outputs and a
 divide-by-64 chain of two CML divide-by-2 stages, a CML-to-CMOS converter and
 four TSPC stages. The calibration logic counts the divide-by-64 clock against
-the 40 MHz reference and runs a binary band search each time en rises. Its
-main figure is the phase noise at 1 MHz offset.
+the 40 MHz reference and runs a binary band search each time en rises. With
+amp_en high it then sets the tail current by a second search, so that the
+swing sits just above 1.0 V peak differential at every band code that can
+reach it (section 3.1). Its main figure is the phase noise at 1 MHz offset.
 
 ## 1. Block diagram
 
 ```
- ibias ──► bias ── ntail, nbuf, ndiv ─────────────────────────────┐
- en ─────►                                                         │
-        ┌──────────────── tank ──────────────────┐            ┌────▼──────┐  carp, carn
+ ibias ──► bias (tail DAC) ── ntail, nbuf, ndiv, ndet ────────────┐
+ en ─────►      ▲ amp[4:0]                                         │
+        ┌───────┼──────── tank ──────────────────┐            ┌────▼──────┐  carp, carn
         │ coil   cap_array + bank_switch         ├─ outp ────►│cml_buffer ├──► next divider
         │ vco_core (pair, tail)  varactor        ├─ outn ────►│           ├─► cml_div2 ─► cml_div2 ─► cml2cmos
-        └──────▲─────────────────▲───────────────┘            └───────────┘   ─► 4 x tspc_div2 ─► div64
+        └──────▲─────────────────▲──────┬────────┘            └───────────┘   ─► 4 x tspc_div2 ─► div64
            band[5:0]        vt ◄─ tune_mux ◄─ vtune, park                                │
-        ┌──────┴─────────────────┴──────────────── manor_cal ◄── ref, en, test, target ◄─┘
-        └─► done
+               │                        └─► amp_detect ─► amp_compare ─► above           │
+        ┌──────┴─────────────────┴──── manor_cal + manor_amp ◄── ref, en, test, amp_en, target
+        └─► done, amp[4:0]                                                   ◄───────────┘
 ```
 
 The drawn core is vco_core, varactor and cap_array, written by layout/draw.py
@@ -129,13 +132,15 @@ Every analog pin is referred to vss. The pins are listed in the table below.
 | target[10:0] | in | Target count, f_target / 10 MHz (950 for 9.5 GHz) |
 | carp, carn | out | Differential carrier into the next divider's input load |
 | div64 | out | Carrier divided by 64, CMOS levels |
+| amp_en | in | Run the amplitude search after the band search; low holds amp at 16 |
 | band[5:0] | out | Band code, a higher code is a higher frequency |
-| done | out | Calibration finished; band is final and vtune reaches the varactor |
+| amp[4:0] | out | Tail DAC code; amp = 16 is the tail current of amp_en low |
+| done | out | Calibration finished; band and amp are final and vtune reaches the varactor |
 
-test and target are sampled together on the third reference edge after en
-rises and are held for the whole search, so both must be stable from the
-rising edge of en until 75 ns after it. A later change of either takes effect
-at the next rising edge of en.
+test, target and amp_en are sampled together on the third reference edge
+after en rises and are held for the whole search, so all three must be
+stable from the rising edge of en until 75 ns after it. A later change of
+any of them takes effect at the next rising edge of en.
 
 ## 4. Sign-off
 
@@ -148,7 +153,7 @@ listed in the table below.
 
 | Configuration | Kind | What it judges |
 |---|---|---|
-| signoff/manor.toml | models | Every row of the specification and the project's own rows, on the extracted core with the other blocks as schematics, the model's fit and calibration (cal bench), the logic's testbench and reset test (logic bench) and its OpenROAD flow (flow bench), and three planted faults (see below); includes signoff/manor.limits.toml, the locked limits |
+| signoff/manor.toml | models | Every row of the specification and the project's own rows, on the extracted core with the other blocks as schematics, the model's fit and calibration (cal bench), the logic's testbench and reset test (logic bench) and its OpenROAD flow (flow bench), the amplitude mode's transistor benches (amplitude, trip) and four planted faults (see below); includes signoff/manor.limits.toml, the locked limits |
 | signoff/vco_core.toml | analog | DRC, LVS and extraction of the pair and tail, and their negative conductance |
 | signoff/varactor.toml | analog | DRC, LVS and the project's own extraction of the varactor, and its C-V slope at fast |
 | signoff/cap_array.toml | analog | DRC, LVS and extraction of the bank array, its carry step, and the planted layout fault |
@@ -162,6 +167,7 @@ in the table below.
 | tests/faults/tail_clamp_on_enable.patch | The tail line's clamp is driven by en instead of its complement | startup row (manor.toml) |
 | tests/faults/band_lines_crossed.patch | band3 and band4 swapped in the port list of bank_switch, which moves the model's fitted steps | cal_code row (manor.toml) |
 | tests/faults/final_keeps_farther_code.patch | The final comparison keeps the farther of the two neighbouring codes | logic_bench row (manor.toml) |
+| tests/faults/replica_gate_on_signal.patch | The detector's replica follower gated from the outp side's coupled gate instead of its bias line | trip_corner_error row (manor.toml) |
 | tests/faults/bank_unit_on_wrong_bit.patch | A bank unit of the drawn array wired to the wrong bit | LVS (cap_array.toml) |
 
 The crossings of the corners (ss at 85 C, ff at 1.08 V, and the passives'
