@@ -21,7 +21,7 @@ OSDI = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 
 # Swing runs at amplitude codes other than 16, each at mid-rail. The fit
 # takes the fit codes' mid-rail windows at amp = 16 as well.
-SWING_FIT = ((0, 8), (0, 31), (16, 24), (32, 0), (32, 31), (48, 8), (63, 0), (63, 31))
+SWING_FIT = ((0, 8), (0, 31), (16, 24), (31, 8), (32, 0), (32, 31), (63, 0), (63, 31))
 SWING_HELD_OUT = ((11, 24), (37, 8), (54, 28))
 
 # Instances that the swing deck adds to the tune benches' circuit, one line each
