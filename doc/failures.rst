@@ -868,3 +868,32 @@ samples and a 10 GHz peak falls up to half a step off the grid (0.8 % at
 sample and its two neighbours, which gives a 12 GHz cosine at 4 ps within
 0.02 %. The swing readings of the tune, noise, cal and divide
 benches rise by at most that sampling loss.
+
+71. Swing model at fast with the wider tail DAC
+-----------------------------------------------
+
+With the tail DAC re-divided (note 66) the tail's output fell 10 % short of
+a binary DAC over the codes at typ (1.58 mA for code 0 to 16 against
+1.42 mA for code 16 to 31, from the cal bench's DC runs), and the fit of a
+fixed part and five bit weights stopped the cal bench (4.3 % off, against
+its 2 % check). The model's tail current now adds a term in the square of
+the code, which leaves 0.27 % at worst. The swing model then missed code 11
+at amp 24 at fast by 6.6 % (model 0.884 V against 0.829 V), over the 5 % of
+swing_model_agreement, because the fit's points at amp 31 stretch the form
+V (G + lambda V^2) = I sqrt(1 - G / gm) over 1.65 times the middle current.
+Two more fit points (code 16 at amp 24, code 31 at amp 8) cut it to 6.2 %,
+and the other corners stay within 5 %. The row stands unmet at fast.
+
+72. Phase-noise gain at code 0 at fast
+--------------------------------------
+
+The model's target now follows the threshold, 1.0 V times the rppd sheet
+against typ (note 67), which is 0.910 V at fast (234 ohm/sq at 85 C).
+Code 0 reaches it at amp 30 (0.910 V on transistors) or, with the model's
+first fit, at amp 29 (0.889 V), and the Leeson estimate gains 3.06 or
+2.91 dB over amp_en low (0.579 V), because the noise factor of pair and
+tail rises from 3.77 to 4.65 with the current. With the first DAC (1.43
+times at the top) the gain was 2.4 dB at fast. A higher target would lift
+the gain at fast, but at slow the threshold sits 9 % above typ and one DAC
+step above it reaches the 1.15 V ceiling of amp_swing, so the target stays
+at 1.0 V and the gain at fast has no margin.
