@@ -873,8 +873,8 @@ benches rise by at most that sampling loss.
 -----------------------------------------------
 
 With the tail DAC re-divided (note 66) the tail's output fell 10 % short of
-a binary DAC over the codes at typ (1.58 mA for code 0 to 16 against
-1.42 mA for code 16 to 31, from the cal bench's DC runs), and the fit of a
+a binary DAC over the codes at typ (a step of 158 uA from code 0 to 1
+against 142 uA from code 30 to 31, from the cal bench's DC runs), and the fit of a
 fixed part and five bit weights stopped the cal bench (4.3 % off, against
 its 2 % check). The model's tail current now adds a term in the square of
 the code, which leaves 0.27 % at worst. The swing model then missed code 11
