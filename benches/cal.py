@@ -49,9 +49,12 @@ def run(command, folder, log):
     # signoff points SPICE_USERINIT_DIR at its own start-up file, so it is
     # pointed back at the run folder, where this bench writes its own
     environment = os.environ | {"SPICE_USERINIT_DIR": str(folder)}
-    with open(folder / log, "w") as handle:
-        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT, env=environment)
-    text = (folder / log).read_text()
+    # stderr goes to a file of its own, since ngspice's notes on stderr can
+    # land inside a line that an echo writes to stdout
+    errors = Path(folder / log).with_suffix(".stderr")
+    with open(folder / log, "w") as handle, open(errors, "w") as error_handle:
+        done = subprocess.run(command, cwd=folder, stdout=handle, stderr=error_handle, env=environment)
+    text = (folder / log).read_text() + errors.read_text()
     if done.returncode != 0:
         sys.exit(f"{command[0]} ended with exit code {done.returncode}, see {folder / log}")
     return text, child_cpu() - start

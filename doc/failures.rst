@@ -897,3 +897,12 @@ times at the top) the gain was 2.4 dB at fast. A higher target would lift
 the gain at fast, but at slow the threshold sits 9 % above typ and one DAC
 step above it reaches the 1.15 V ceiling of amp_swing, so the target stays
 at 1.0 V and the gain at fast has no margin.
+
+73. Tail currents lost in the cal bench's log
+---------------------------------------------
+
+The cal bench at slow, -40 C stopped with no tail current for code 26. The
+DC run of that code had printed "tail_current 26 0." and then ngspice's
+note on gmin stepping, which ngspice writes to stderr, before the rest of
+the number, because both streams went to one log file. ngspice's stderr now
+goes to a file of its own, and the bench reads both for simulator errors.
