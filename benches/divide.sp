@@ -8,7 +8,7 @@ MANOR divide testbench
 
 * Second divider, converter and TSPC chain behind the first divider
 xdiv4   halfp halfn quarterp quartern ndiv vdd 0                      cml_div2
-+       rload=12u wpair=5.3u wclock=4u wcouple=4u
++       rload=14u wpair=5.3u wclock=4u wcouple=4u
 xconv   quarterp quartern div4 ndiv vdd 0                             cml2cmos
 xtspc1  div4  div8  vdd 0                                             tspc_div2
 xtspc2  div8  div16 vdd 0                                             tspc_div2

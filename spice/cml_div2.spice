@@ -4,12 +4,16 @@
 
 * The defaults size the first divider, which takes the carrier (8.8 to
 * 12.5 GHz), at 400 uA a clock device. The second divider takes 4.4 to
-* 6.3 GHz and is instanced with rload=12u wpair=5.3u wclock=4u wcouple=4u.
+* 6.3 GHz and is instanced with rload=14u wpair=5.3u wclock=4u wcouple=4u.
 * With the first sizing its latches lose their state within the longer
 * phases at ss, 85 C, so the second sizing trades speed for latch gain, with
-* 1.59 kohm loads and 200 uA a clock device. Both keep the pair density
-* (35 and 19 uA/um when balanced) and the 0.33 V swing of the sizings before
-* the power cut, with every width and current scaled down.
+* 1.85 kohm loads and 200 uA a clock device. Both keep the pair density
+* (35 and 19 uA/um when balanced) of the sizings before the power cut, with
+* every width and current scaled down.
+*
+* The second divider's loads are 14 um long, not 12 um. With 12 um they
+* fell to 1.40 kohm on the bcs rppd sheet, and at ss, 1.08 V, 85 C its
+* latches settled at balance and stopped dividing at both band ends.
 *
 * The testbenches' stand-in for the next divider keeps that earlier first
 * sizing: rload=3.5u wpair=10u wclock=14u wcouple=8u nmirror=2.

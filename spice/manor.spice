@@ -31,7 +31,7 @@ xcmp    pk rep ref above ndet vdd vss                               amp_compare
 xbuf    outp outn carp carn nbuf vdd vss                            cml_buffer
 xdiv    carp carn half_p half_n ndiv vdd vss                        cml_div2
 xdiv4   half_p half_n quarter_p quarter_n ndiv vdd vss              cml_div2
-+       rload=12u wpair=5.3u wclock=4u wcouple=4u
++       rload=14u wpair=5.3u wclock=4u wcouple=4u
 xconv   quarter_p quarter_n div4 ndiv vdd vss                       cml2cmos
 
 * divide by 16 in four TSPC stages
