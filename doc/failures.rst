@@ -897,3 +897,42 @@ times at the top) the gain was 2.4 dB at fast. A higher target would lift
 the gain at fast, but at slow the threshold sits 9 % above typ and one DAC
 step above it reaches the 1.15 V ceiling of amp_swing, so the target stays
 at 1.0 V and the gain at fast has no margin.
+
+110. Second divider at ss, 85 C with the bcs resistors
+------------------------------------------------------
+
+A crossing run gave no div64 edges at ss, 1.08 V, 85 C with the bcs
+passives, at codes 0 and 63 (carrier 9.43 and 12.33 GHz). A probe run of
+that deck at code 0 found the first divider's output at 0.21 V (peak
+differential) and the second divider's at 1 mV, both of its latches settled
+at balance, so the converter and the TSPC stages had no input. The second
+divider's 12 um rppd loads come to about 1.40 kohm on the bcs sheet
+(234 ohm/sq) against 1.72 kohm on the wcs sheet, where the same crossing
+divides, and its latch gain fell with them. With 14 um loads the probe runs
+gave 0.26 and 0.18 V out of the second divider at codes 0 and 63, and with
+15.5 um 0.29 and 0.19 V. The loads are now 14 um, which leaves the clock
+current and so the power as they were.
+
+111. Trim pad of an older drawing in a crossing run
+---------------------------------------------------
+
+The same crossing run read the top code at fast_wcs as 11.787 GHz in the
+tune bench and 11.792 GHz in the divide bench, under 11.8 GHz, and every
+frequency of every crossing about 0.25 % below the run of
+doc/crossings.rst. The extracted cap_array in its run folders holds trim
+pads of 4.05 um, the size before amp_detect was added, while
+spice/cap_array.spice holds 3.65 um, so the run extracted a GDS drawn before
+the schematic changed. The 0.25 % is the detector's own shift (0.244 % at
+code 32, typ) without the pad's cut that offsets it. With the layout redrawn
+the two figures read 11.832 and 11.837 GHz, and the trim pad was left as it
+is. tools/crossings.sh now stops when build/layout is older than its
+sources.
+
+112. Buffer bench after the tail DAC
+------------------------------------
+
+The buffer bench still instanced bias with its ports from before the tail
+DAC and the ndet line, so ngspice stopped on too few parameters and the
+three buffer_pole rows had no value. It now ties the DAC to code 16 and
+leaves ndet unloaded, and reads 16.97, 14.98 and 19.61 GHz at typ, slow and
+fast, the figures of note 63.

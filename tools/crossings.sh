@@ -5,6 +5,13 @@
 set -euo pipefail
 cd "$(dirname "$0")/.."
 
+# Stop on a drawn cell older than its schematic. signoff extracts the GDS as
+# it is, so a stale trim pad moves every frequency figure of the run.
+if ! make --question layout; then
+    echo "crossings: build/layout is older than its sources, run make layout" >&2
+    exit 1
+fi
+
 benches=(tune startup divide noise stress)
 out=build/crossings
 mkdir -p "$out"
