@@ -175,3 +175,63 @@ temperature crossings: ss, 85 C, 1.08 V gave 0 errors at codes 0 and 63
 (carrier 8.818 and 12.250 GHz), and ff, 85 C, 1.08 V gave 0 errors (9.481
 and 12.406 GHz). Before that repair the chain gave no div64 edges at either
 code at ss, 85 C, 1.08 V, which is the failing case of D1.
+
+4. Reruns after the carrier path cut
+------------------------------------
+
+A crossing run after the carrier path's power cut and the amplitude
+detector missed two rows. divide_slow_hot gave no div64 edges at slow_bcs,
+85 C, because the second CML divider stopped on the bcs rppd sheet
+(doc/failures.rst, note 110), and its loads are now 14 um long. band_high
+and divide_carrier read 11.787 and 11.792 GHz at fast_wcs, because the run
+extracted a cap_array drawn with the trim pad from before the detector
+(note 111). The design at the commit that adds this section gave the figures
+in the table below, each from one ``signoff sim crossings/manor.toml`` run
+with the freshly drawn layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 24 18 36
+
+   * - Row
+     - Crossing
+     - Figure
+     - Options
+   * - band_high
+     - fast_wcs, half 1
+     - 11.832 GHz
+     - ``tune --corner fast_wcs --at half=1``
+   * - band_low
+     - slow_bcs, half 0
+     - 9.462 GHz
+     - ``tune --corner slow_bcs --at half=0``
+   * - fine_reach
+     - slow_bcs, half 0
+     - 1.232 steps
+     - ``tune --corner slow_bcs --at half=0``
+   * - fine_reach
+     - fast_wcs, half 1
+     - 1.505 steps
+     - ``tune --corner fast_wcs --at half=1``
+   * - divide_carrier
+     - fast_wcs
+     - 11.837 GHz
+     - ``divide --corner slow_bcs,fast_wcs``
+   * - divide
+     - slow_bcs, fast_wcs
+     - 0 errors
+     - ``divide --corner slow_bcs,fast_wcs``
+   * - divide_slow_hot
+     - slow_bcs, 85 C
+     - 0 errors
+     - ``divide --corner slow_bcs --at temp=85``
+   * - divide
+     - fast_low
+     - 0 errors
+     - ``divide --corner fast --at vdd=1.08``
+
+The divide bench also gave 0 errors at typ, slow and fast and at each of
+them at 85 C. carrier_power reads 9.74 mW at typ. The second divider's
+output at code 63, slow_bcs, 85 C is 0.18 V (peak differential) in a probe
+run, against 0.25 V at slow, 85 C with the 12 um loads (note 64), so that
+crossing is the divider chain's thinnest.
