@@ -6,7 +6,7 @@
 * amp0 to amp4 and ref, and loads above.
 
 * Bias and tank
-xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd 0  bias
+xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet nthr vdd 0 bias
 xcoil   outp outn vdd                                                 coil
 xcore   outp outn ntail 0                                             vco_core
 xarray  outp outn xp0 xp1 xp2 xp3 xp4 xp5 xn0 xn1 xn2 xn3 xn4 xn5 0   cap_array
@@ -23,4 +23,4 @@ xnext   carp carn nextp nextn ndiv vdd 0                              cml_div2
 
 * Amplitude detector and comparator
 xdet    outp outn pk rep ndet vdd 0                                   amp_detect
-xcmp    pk rep ref above ndet vdd 0                                   amp_compare
+xcmp    pk rep ref above ndet nthr vdd 0                              amp_compare

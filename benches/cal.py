@@ -118,7 +118,7 @@ def tail_runs(folder, supply):
         "MANOR cal testbench, tail current against the DAC code", *cells(),
         f"vsup vdd 0 {supply}", "ibias vdd ibias 100u", f"ven en 0 {supply}",
         *(f"vamp{bit} amp{bit} 0 0" for bit in range(swing.AMP_BITS)),
-        "xbias ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd 0 bias",
+        "xbias ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet nthr vdd 0 bias",
         "xpair pairp pairn ntail 0 vco_core", "vpairp vdd pairp 0", "vpairn vdd pairn 0",
         ".control",
     ]

@@ -16,7 +16,7 @@ vsup    vdd 0 {vdd}
 ibias   vdd ibias 100u
 ven     en_in 0 {vdd}
 ren     en_in en 50
-xbias   ibias en 0 0 0 0 vdd ntail nbuf ndiv ndet vdd 0 bias
+xbias   ibias en 0 0 0 0 vdd ntail nbuf ndiv ndet nthr vdd 0 bias
 
 * Drains held at vdd, as the centre-tapped coil holds them, with a
 * differential AC drive of 1 V

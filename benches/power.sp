@@ -68,7 +68,7 @@ xdut vdd 0 ibias vtune en park ref band0 band1 band2 band3 band4 band5 amp0 amp1
 * ------------------------------------------------------------------------------
 
 iload     vdd_load ibias_load 100u
-xloadbias ibias_load vdd_load 0 0 0 0 0 tail_load buf_load div_load det_load vdd_load 0 bias
+xloadbias ibias_load vdd_load 0 0 0 0 0 tail_load buf_load div_load det_load thr_load vdd_load 0 bias
 xnext     carp carn next_p next_n div_load vdd_load 0 cml_div2
 +         rload=3.5u wpair=10u wclock=14u wcouple=8u nmirror=2
 cdiv64    div64 0 10f

@@ -36,7 +36,7 @@ ramp2   amp0_in amp2 50
 ramp3   amp0_in amp3 50
 ramp4   amp4_in amp4 50
 
-xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd 0  bias
+xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet nthr vdd 0 bias
 
 * ------------------------------------------------------------------------------
 * Tank drive
@@ -59,7 +59,7 @@ rsn     sn outn 100
 * ------------------------------------------------------------------------------
 
 xdet    outp outn pk rep ndet vdd 0                                   amp_detect
-xcmp    pk rep ref above ndet vdd 0                                   amp_compare
+xcmp    pk rep ref above ndet nthr vdd 0                              amp_compare
 
 * 40 MHz reference, 100 ps edges
 vref    ref_in 0 PULSE(0 {vdd} 5n 100p 100p 12.4n 25n)

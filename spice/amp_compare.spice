@@ -2,15 +2,17 @@
 * amp_compare.spice    Swing threshold, preamplifier and clocked comparator
 * ------------------------------------------------------------------------------
 
-.subckt amp_compare pk rep ref above ndet vdd vss
+.subckt amp_compare pk rep ref above ndet nthr vdd vss
 
 * ------------------------------------------------------------------------------
 * Threshold
 * ------------------------------------------------------------------------------
 
 * rept sits one threshold below the replica, 10 uA in 43.5 kohm
-XRT   rep   rept  vss   rppd  w=1u  l=168u
-XNT   rept  ndet  vss   vss  sg13_lv_nmos  w=4u    l=2u     ng=2  ad=0.68p  as=1.36p  pd=4.68u  ps=9.36u   $ two ndet fingers
+XRT   rep   rept  vss   rppd  w=1u  l=154u
+XNT   rept  nthr  vss   vss  sg13_lv_nmos  w=13u   l=13u    ng=2  ad=2.47p  as=4.42p  pd=14.26u  ps=28.52u
+XNT0  rtnt  nthr  vss   vss  sg13_lv_nmos  w=13u   l=6.5u   ng=2  ad=2.47p  as=4.42p  pd=14.26u  ps=28.52u
+XNT1  rept  nthr  rtnt  vss  sg13_lv_nmos  w=13u   l=6.5u   ng=2  ad=2.47p  as=4.42p  pd=14.26u  ps=28.52u
 
 * ------------------------------------------------------------------------------
 * Preamplifier

@@ -2,7 +2,7 @@
 * bias.spice    Mirror lines for tail, buffer and dividers
 * ------------------------------------------------------------------------------
 
-.subckt bias ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd vss
+.subckt bias ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet nthr vdd vss
 
 * Enable inverter
 XI1N  enb   en    vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
@@ -82,4 +82,30 @@ XN6   ntail enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  p
 XN7   nbuf  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XN8   ndiv  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XN10  ndet  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+* ------------------------------------------------------------------------------
+* Threshold line
+* ------------------------------------------------------------------------------
+
+* The threshold current is taken from XN0 alone. Every mirror of this line is
+* long, because its drains cannot sit at their diodes' voltages over the
+* supply corners.
+XNA0  nta1  ibias vss   vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA1  nta2  ibias nta1  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA2  nta3  ibias nta2  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA3  nta4  ibias nta3  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA4  nta5  ibias nta4  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA5  nta6  ibias nta5  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA6  nta7  ibias nta6  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA7  nta8  ibias nta7  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA8  nta9  ibias nta8  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNA9  nths  ibias nta9  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+XNS   nthp  en    nths  vss  sg13_lv_nmos  w=2u   l=0.13u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
+XPR0  nthq  nthp  vdd   vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
+XPR1  nthp  nthp  nthq  vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
+XPM0  nthm  nthp  vdd   vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
+XPM1  nthr  nthp  nthm  vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
+XP10  nthp  en    vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+XND0  ntnd  nthr  vss   vss  sg13_lv_nmos  w=26u  l=6.5u   ng=4   ad=4.94p  as=6.63p  pd=28.52u  ps=42.12u
+XND1  nthr  nthr  ntnd  vss  sg13_lv_nmos  w=26u  l=6.5u   ng=4   ad=4.94p  as=6.63p  pd=28.52u  ps=42.12u
+XN11  nthr  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 .ends bias

@@ -12,7 +12,7 @@
 + amp0 amp1 amp2 amp3 amp4 carp carn div64 above
 
 * bias
-xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet vdd vss  bias
+xbias   ibias en amp0 amp1 amp2 amp3 amp4 ntail nbuf ndiv ndet nthr vdd vss bias
 
 * tank and pair
 xcoil   outp outn vdd                                               coil
@@ -25,7 +25,7 @@ xmux    vtune park vt vdd vss                                       tune_mux
 
 * swing detector and comparator
 xdet    outp outn pk rep ndet vdd vss                               amp_detect
-xcmp    pk rep ref above ndet vdd vss                               amp_compare
+xcmp    pk rep ref above ndet nthr vdd vss                          amp_compare
 
 * carrier path
 xbuf    outp outn carp carn nbuf vdd vss                            cml_buffer
