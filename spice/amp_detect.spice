@@ -16,8 +16,8 @@ XPL   pdet  pdet  vdd   vdd  sg13_lv_pmos  w=2u    l=2u     ad=0.68p  as=0.68p  
 XPS   pk    pdet  vdd   vdd  sg13_lv_pmos  w=0.4u  l=2u     ad=0.14p  as=0.14p  pd=1.5u   ps=1.5u
 
 * Replica pull-up, 20 uA
-* amp_compare draws its 10 uA threshold current out of rep, so the replica
-* itself carries 10 uA.
+* amp_compare draws its 10.5 uA threshold current out of rep, so the
+* replica itself carries about 9.5 uA.
 XPU   rep   pdet  vdd   vdd  sg13_lv_pmos  w=8u    l=2u     ng=4  ad=1.52p  as=2.12p  pd=9.52u  ps=14.24u
 
 * Gate bias, 0.22 vdd

@@ -21,8 +21,8 @@ XP0   pref  pref  vdd   vdd  sg13_lv_pmos  w=20u  l=1u     ng=8   ad=3.8p   as=4
 XP9   pref  en    vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 
 * Line sources
-* nbuf and ndiv stay at 50 uA. ndet feeds the amplitude detector and
-* comparator.
+* nbuf and ndiv stay at 50 uA. ndet feeds the amplitude detector and the
+* comparator's preamplifier.
 XP2   nbuf  pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XP3   ndiv  pref  vdd   vdd  sg13_lv_pmos  w=10u  l=1u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XP4   ndet  pref  vdd   vdd  sg13_lv_pmos  w=5u   l=1u     ng=2   ad=0.95p  as=1.7p    pd=5.76u   ps=11.36u
@@ -82,13 +82,16 @@ XN6   ntail enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  p
 XN7   nbuf  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XN8   ndiv  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 XN10  ndet  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
 * ------------------------------------------------------------------------------
 * Threshold line
 * ------------------------------------------------------------------------------
 
-* The threshold current is taken from XN0 alone. Every mirror of this line is
-* long, because its drains cannot sit at their diodes' voltages over the
-* supply corners.
+* The comparator's threshold current is mirrored from XN0 alone, clear of
+* XN1, whose drain follows pref over the corners.
+* XNA is ten copies of XN0 in series, so it carries 10 uA at XN0's density
+* over 200 um2 (0.17 % sigma). Against XN0 the stack still reads 1.8 % low at
+* slow and 1.7 % high at fast, and XNT in amp_compare takes that back.
 XNA0  nta1  ibias vss   vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XNA1  nta2  ibias nta1  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XNA2  nta3  ibias nta2  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
@@ -99,13 +102,20 @@ XNA6  nta7  ibias nta6  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2
 XNA7  nta8  ibias nta7  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XNA8  nta9  ibias nta8  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
 XNA9  nths  ibias nta9  vss  sg13_lv_nmos  w=10u  l=2u     ng=4   ad=1.9p   as=2.65p   pd=11.52u  ps=17.12u
+
+* Enable switch and the PMOS mirror, 80 um2 a side at gm/ID near 8
 XNS   nthp  en    nths  vss  sg13_lv_nmos  w=2u   l=0.13u  ad=0.68p  as=0.68p  pd=4.68u  ps=4.68u
 XPR0  nthq  nthp  vdd   vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
 XPR1  nthp  nthp  nthq  vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
 XPM0  nthm  nthp  vdd   vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
 XPM1  nthr  nthp  nthm  vdd  sg13_lv_pmos  w=20u  l=2u     ng=4   ad=3.8p   as=5.3p   pd=21.52u  ps=32.12u
 XP10  nthp  en    vdd   vdd  sg13_lv_pmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
+
+* Threshold diode, a two-device stack in weak inversion, so its gate sits
+* near the sink's drain (0.36 V)
 XND0  ntnd  nthr  vss   vss  sg13_lv_nmos  w=26u  l=6.5u   ng=4   ad=4.94p  as=6.63p  pd=28.52u  ps=42.12u
 XND1  nthr  nthr  ntnd  vss  sg13_lv_nmos  w=26u  l=6.5u   ng=4   ad=4.94p  as=6.63p  pd=28.52u  ps=42.12u
+
+* Clamp while disabled
 XN11  nthr  enb   vss   vss  sg13_lv_nmos  w=1u   l=0.13u  ad=0.34p  as=0.34p  pd=2.68u  ps=2.68u
 .ends bias
