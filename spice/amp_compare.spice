@@ -8,13 +8,13 @@
 * Threshold
 * ------------------------------------------------------------------------------
 
-* rept sits one threshold below the replica, 10.5 uA in 38 kohm
+* rept sits one threshold below the replica, 10.5 uA in 39 kohm
 * The sink is half a single device and half a two-device stack, both on the
 * stacked diode of nthr. A stack mirrored from the single XN0 reads low at
 * slow and high at fast, and a single device mirrored from a stack does the
 * opposite, so the halves hold the threshold current within 0.7 % of typ at
 * slow and fast (DC runs).
-XRT   rep   rept  vss   rppd  w=1u  l=147u
+XRT   rep   rept  vss   rppd  w=1u  l=150u
 XNT   rept  nthr  vss   vss  sg13_lv_nmos  w=13u   l=13u    ng=2  ad=2.47p  as=4.42p  pd=14.26u  ps=28.52u
 XNT0  rtnt  nthr  vss   vss  sg13_lv_nmos  w=13u   l=6.5u   ng=2  ad=2.47p  as=4.42p  pd=14.26u  ps=28.52u
 XNT1  rept  nthr  rtnt  vss  sg13_lv_nmos  w=13u   l=6.5u   ng=2  ad=2.47p  as=4.42p  pd=14.26u  ps=28.52u
