@@ -868,3 +868,49 @@ samples and a 10 GHz peak falls up to half a step off the grid (0.8 % at
 sample and its two neighbours, which gives a 12 GHz cosine at 4 ps within
 0.02 %. The swing readings of the tune, noise, cal and divide
 benches rise by at most that sampling loss.
+
+100. Threshold mirror of 12 um length
+-------------------------------------
+
+The first threshold line of its own mirrored XN0 (2 um fingers) into a
+single 6 um by 12 um device. At typ it gave 1.215 times the 10 uA meant,
+and against typ it read 6 % high at slow and 4 % low at fast (DC runs),
+because the long device's threshold voltage moves over the corners unlike
+that of XN0. XNA is now ten copies of XN0 in series.
+
+101. Stacked threshold mirror alone
+-----------------------------------
+
+With XNA as ten copies of XN0 in series and equal devices on both sides of
+the PMOS and sink mirrors, the threshold current still read 3.1 % below
+typ at slow and 2.6 % above at fast (DC runs). The stack alone reads 1.8 %
+low at slow and 1.7 % high at fast against XN0 at the drain voltages it
+sees there. The trip bench at fast then read no trip up to 0.936 V against
+the 0.910 V expected. The sink XNT is now half a single 13 um long device
+and half a two-device stack, both on a stacked diode. The single half
+reverses the stack's drift, and the threshold current lies within 0.7 % of
+typ at slow and 0.1 % at fast.
+
+102. Detector offset at the trip
+--------------------------------
+
+With an ideal 10 uA sink in place of XNT, the trip bench read 3.5 %, 4.5 %
+and 4.3 % above the expected swing at typ, slow and fast (each within
+0.5 %), so the detector trips about 4 % high at every corner and 1 % higher
+at slow than at typ. XRT was shortened from 168 um to 154 um, which still
+left the trip 1.5 % high at typ and 3.5 % high at slow, and then to 147 um,
+which gave 2.5 % low at typ. Near these lengths the trip moves by about 0.9
+times the threshold. XRT is now 150 um, which places the three corners
+about 1 % either side of the target.
+
+103. Divider inputs as capacitors in the amplitude bench
+--------------------------------------------------------
+
+To cut its run time, the amplitude bench was run at typ with both dividers
+replaced by 55.5 fF on each buffer output, the inputs that cml_buffer
+states for them. The run took 178 CPU-s in place of 236 at code 0 and 284
+in place of 387 at code 63, and the tank's frequency moved by at most
+0.013 %. The swing, read over the 2 ns before each decision and over the
+last 4 ns, read 0.11 to 0.23 % lower at both codes, over the 0.1 % allowed,
+because the buffer's input follows the load on its outputs through its
+gate-drain capacitance. The bench keeps the dividers on transistors.
