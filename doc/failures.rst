@@ -900,8 +900,8 @@ and 4.3 % above the expected swing at typ, slow and fast (each within
 at slow than at typ. XRT was shortened from 168 um to 154 um, which still
 left the trip 1.5 % high at typ and 3.5 % high at slow, and then to 147 um,
 which gave 2.5 % low at typ. Near these lengths the trip moves by about 0.9
-times the threshold. XRT is now 150 um, which places the three corners
-about 1 % either side of the target.
+times the threshold. XRT is now 150 um, and the trip bench reads 1.51 %
+low at typ, 1.44 % high at slow and 1.61 % low at fast.
 
 103. Divider inputs as capacitors in the amplitude bench
 --------------------------------------------------------
@@ -911,6 +911,17 @@ replaced by 55.5 fF on each buffer output, the inputs that cml_buffer
 states for them. The run took 178 CPU-s in place of 236 at code 0 and 284
 in place of 387 at code 63, and the tank's frequency moved by at most
 0.013 %. The swing, read over the 2 ns before each decision and over the
-last 4 ns, read 0.11 to 0.23 % lower at both codes, over the 0.1 % allowed,
-because the buffer's input follows the load on its outputs through its
-gate-drain capacitance. The bench keeps the dividers on transistors.
+last 4 ns, read 0.11 to 0.23 % lower at both codes, over the 0.1 % allowed.
+The bench keeps the dividers on transistors.
+
+104. Trip mismatch with the threshold line
+------------------------------------------
+
+With the threshold line of notes 100 to 102, the trip over the 8 mismatch
+samples at typ read 0.975 to 1.015 V (sigma 1.4 %), and sample 4 lay
+2.507 % from the target against the 2 % of trip_error. DC runs over 16
+seeds give the threshold current a sigma of 0.75 %, of which XN0 alone
+accounts for about 0.53 % (3.9 mV um over its 20 um2 at gm/ID near 6, from
+the kit's mismatch parameters). The rest of the trip's spread therefore
+lies in the detector's followers and replica and in the comparator, which
+were not resized. The row stays unmet.
