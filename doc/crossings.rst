@@ -182,10 +182,10 @@ code at ss, 85 C, 1.08 V, which is the failing case of D1.
 A crossing run after the carrier path's power cut and the amplitude
 detector missed two rows. divide_slow_hot gave no div64 edges at slow_bcs,
 85 C, because the second CML divider stopped on the bcs rppd sheet
-(doc/failures.rst, note 110), and its loads are now 14 um long. band_high
+(doc/failures.rst, note 74), and its loads are now 14 um long. band_high
 and divide_carrier read 11.787 and 11.792 GHz at fast_wcs, because the run
 extracted a cap_array drawn with the trim pad from before the detector
-(note 111). The design at the commit that adds this section gave the figures
+(note 75). The design at the commit that adds this section gave the figures
 in the table below, each from one ``signoff sim crossings/manor.toml`` run
 with the freshly drawn layout.
 

@@ -907,8 +907,8 @@ note on gmin stepping, which ngspice writes to stderr, before the rest of
 the number, because both streams went to one log file. ngspice's stderr now
 goes to a file of its own, and the bench reads both for simulator errors.
 
-110. Second divider at ss, 85 C with the bcs resistors
-------------------------------------------------------
+74. Second divider at ss, 85 C with the bcs resistors
+-----------------------------------------------------
 
 A crossing run gave no div64 edges at ss, 1.08 V, 85 C with the bcs
 passives, at codes 0 and 63 (carrier 9.43 and 12.33 GHz). A probe run of
@@ -922,8 +922,8 @@ gave 0.26 and 0.18 V out of the second divider at codes 0 and 63, and with
 15.5 um 0.29 and 0.19 V. The loads are now 14 um, which leaves the clock
 current and so the power as they were.
 
-111. Trim pad of an older drawing in a crossing run
----------------------------------------------------
+75. Trim pad of an older drawing in a crossing run
+--------------------------------------------------
 
 The same crossing run read the top code at fast_wcs as 11.787 GHz in the
 tune bench and 11.792 GHz in the divide bench, under 11.8 GHz, and every
@@ -937,11 +937,68 @@ the two figures read 11.832 and 11.837 GHz, and the trim pad was left as it
 is. tools/crossings.sh now stops when build/layout is older than its
 sources.
 
-112. Buffer bench after the tail DAC
-------------------------------------
+76. Buffer bench after the tail DAC
+-----------------------------------
 
 The buffer bench still instanced bias with its ports from before the tail
 DAC and the ndet line, so ngspice stopped on too few parameters and the
 three buffer_pole rows had no value. It now ties the DAC to code 16 and
 leaves ndet unloaded, and reads 16.97, 14.98 and 19.61 GHz at typ, slow and
 fast, the figures of note 63.
+
+77. Threshold mirror of 12 um length
+------------------------------------
+
+The first threshold line of its own mirrored XN0 (2 um fingers) into a
+single 6 um by 12 um device. At typ it gave 1.215 times the 10 uA meant,
+and against typ it read 6 % high at slow and 4 % low at fast (DC runs),
+because the long device's threshold voltage moves over the corners unlike
+that of XN0. XNA is now ten copies of XN0 in series.
+
+78. Stacked threshold mirror alone
+----------------------------------
+
+With XNA as ten copies of XN0 in series and equal devices on both sides of
+the PMOS and sink mirrors, the threshold current still read 3.1 % below
+typ at slow and 2.6 % above at fast (DC runs). The stack alone reads 1.8 %
+low at slow and 1.7 % high at fast against XN0 at the drain voltages it
+sees there. The trip bench at fast then read no trip up to 0.936 V against
+the 0.910 V expected. The sink XNT is now half a single 13 um long device
+and half a two-device stack, both on a stacked diode. The single half
+reverses the stack's drift, and the threshold current lies within 0.7 % of
+typ at slow and 0.1 % at fast.
+
+79. Detector offset at the trip
+-------------------------------
+
+With an ideal 10 uA sink in place of XNT, the trip bench read 3.5 %, 4.5 %
+and 4.3 % above the expected swing at typ, slow and fast (each within
+0.5 %), so the detector trips about 4 % high at every corner and 1 % higher
+at slow than at typ. XRT was shortened from 168 um to 154 um, which still
+left the trip 1.5 % high at typ and 3.5 % high at slow, and then to 147 um,
+which gave 2.5 % low at typ. Near these lengths the trip moves by about 0.9
+times the threshold. XRT is now 150 um, and the trip bench reads 1.51 %
+low at typ, 1.44 % high at slow and 1.61 % low at fast.
+
+80. Divider inputs as capacitors in the amplitude bench
+-------------------------------------------------------
+
+To cut its run time, the amplitude bench was run at typ with both dividers
+replaced by 55.5 fF on each buffer output, the inputs that cml_buffer
+states for them. The run took 178 CPU-s in place of 236 at code 0 and 284
+in place of 387 at code 63, and the tank's frequency moved by at most
+0.013 %. The swing, read over the 2 ns before each decision and over the
+last 4 ns, read 0.11 to 0.23 % lower at both codes, over the 0.1 % allowed.
+The bench keeps the dividers on transistors.
+
+81. Trip mismatch with the threshold line
+-----------------------------------------
+
+With the threshold line of notes 77 to 79, the trip over the 8 mismatch
+samples at typ read 0.975 to 1.015 V (sigma 1.4 %), and sample 4 lay
+2.507 % from the target against the 2 % of trip_error. DC runs over 16
+seeds give the threshold current a sigma of 0.75 %, of which XN0 alone
+accounts for about 0.53 % (3.9 mV um over its 20 um2 at gm/ID near 6, from
+the kit's mismatch parameters). The rest of the trip's spread therefore
+lies in the detector's followers and replica and in the comparator, which
+were not resized. The row stays unmet.

@@ -142,6 +142,27 @@ after en rises and are held for the whole search, so all three must be
 stable from the rising edge of en until 75 ns after it. A later change of
 any of them takes effect at the next rising edge of en.
 
+### 3.1 Amplitude mode
+
+With amp_en low the tail DAC holds amp = 16, the tail current of the design
+before the mode, and every row of the specification is judged that way.
+With amp_en high the band search runs as before, and manor_amp then searches
+the five bits of amp from 16, waiting four reference cycles before each
+decision, until the swing that amp_detect and amp_compare read lies just
+above 1.0 V peak differential (the threshold is ibias in rppd, so it
+follows the resistor's corner). The tail current pulls the carrier, so in
+normal mode the logic counts the landing code once more at the final amp
+and moves the band code by the rounded miss in band steps before done
+rises. A code that cannot reach the target stays at the DAC's top. The
+tail DAC is a fixed 100 uA and five binary steps of 18.75 uA in the ntail
+line, so the top code gives about 1.65 times the tail current of amp = 16.
+The detector loads each tank side with about 4.7 fF, taken out of the trim
+pad of cap_array. The carrier path was cut from 13.29 to 9.74 mW at typ
+(power bench at typ, signoff sim on commit 75ade57 and on this commit) to
+make room for the larger tail current.
+
+MODE_TABLE
+
 ## 4. Sign-off
 
 The project is judged by `signoff`, the sign-off command installed on this
