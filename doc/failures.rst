@@ -1002,3 +1002,12 @@ accounts for about 0.53 % (3.9 mV um over its 20 um2 at gm/ID near 6, from
 the kit's mismatch parameters). The rest of the trip's spread therefore
 lies in the detector's followers and replica and in the comparator, which
 were not resized. The row stays unmet.
+
+82. TopMetal2 notch at the smaller trim pad
+-------------------------------------------
+
+The first CI run with the trim pad at 3.65 um failed DRC of cap_array
+(TM2.a, 2.0 um minimum width, four places). The TopMetal2 bus over the pad
+started at the pad's plate, which now starts 0.115 um inside the first
+column's 2 um strap, and the corner of the two left a notch 0.1 um high.
+The bus now starts at whichever of the two lies further out.

@@ -683,7 +683,9 @@ def draw_cap_array(plan, devices):
         pile(ring_x0 - 0.6, trim_y, ring_x0, trim_y + 1.2, "Metal1", "Metal5")
         holes("TopVia2", trim_plate[0] + 0.5, trim_y + trim_plate[1] + 0.5, trim_plate[2] - 0.5, trim_y + trim_plate[3] - 0.5)
         strap_y0, strap_y1 = trim_y + trim_plate[1], trim_y + trim_plate[3]
-        box("TopMetal2", trim_plate[0], strap_y0, x_of[-1] + w / 2 + 1.0, strap_y1)
+        # The bus starts at the first column's strap when the pad's plate
+        # starts inside it, so that the corner leaves no TopMetal2 notch
+        box("TopMetal2", min(trim_plate[0], x_of[0] + w / 2 - 1.0), strap_y0, x_of[-1] + w / 2 + 1.0, strap_y1)
         label(cell, "outp" if side == "p" else "outn", "TopMetal2", fx(x_of[SIDE // 2]), (strap_y0 + strap_y1) / 2)
 
     tie_ring(cell, ring_x0, ring_y0, ring_x1, ring_y1)
