@@ -110,10 +110,11 @@ below, each with where its figure comes from.
 | Item | Figure | Source |
 |---|---|---|
 | Core (pair and tail) capacitance on each tank side | 100.8 fF, 4 % under Magic's finger-by-finger netlist | project's extraction of vco_core, typ (doc/failures.rst, note 31) |
-| Trim pad on each tank side | 25 fF (cap_cmim, 4.05 by 4.05 um) | spice/cap_array.spice and its drawn cell, set from the extracted core (note 42) |
+| Trim pad on each tank side | about 20 fF (cap_cmim, 3.65 by 3.65 um), 25 fF less the amplitude detector's load | spice/cap_array.spice and its drawn cell, set from the extracted core (note 42) and less the detector |
+| Amplitude detector on each tank side | 4.7 fF at code 32, typ, from the tank's frequency shift; 4.3 to 4.5 fF in the trip bench | transient runs of the tank with and without amp_detect; trip bench (tank_load_ff) |
 | Bank-switch wire loads that stay estimates | 2, 2.5, 3.5, 5.5, 8 and 16 fF on bits 0 to 5, switch side and the run out of the array | spice/bank_switch.spice |
-| Buffer output load on each side | about 98 fF: two dividers at 35.5 fF, the buffer's drains, loads and wire | schematic netlists (doc/design_review.rst, C1) |
-| Buffer output pole | 16 to 18 GHz | the same load with the buffer's load resistors (doc/design_review.rst, C1) |
+| Buffer output load on each side | MANOR's first divider at about 20 fF and the next divider's stand-in at 35.5 fF, with the buffer's drains, loads and wire | schematic netlists (doc/failures.rst, note 63) |
+| Buffer output pole | 16.97, 14.98 and 19.61 GHz at typ, slow and fast, each at or above the earlier 6 mA buffer's | buffer bench (rows buffer_pole_typ, _slow and _fast) |
 | Buffer differential output at code 0 and 63 | 0.40 and 0.52 V at slow, 0.28 and 0.50 V at ss 85 C, 0.45 and 0.54 V at typ, 0.45 and 0.53 V at fast | divide bench, CI run, extracted core |
 | Total supply power | 18.88 mW at typ (limit 20 mW) | power bench, CI run, extracted core |
 
