@@ -520,10 +520,13 @@ sound. The faults found are listed below with what was done.
      - Follower and mirror mismatch at the sizes of the first cut gives about
        4 % at 3 sigma against 2 %.
      - moderate
-     - The threshold current's mismatch dominated (2.0 % sigma over 16
-       seeds, doc/failures.rst). Its branch was redrawn (see the failure
-       notes of the threshold).
-     - trip_error (8 samples at typ)
+     - The threshold current's mismatch dominated at first (2.0 % sigma
+       over 16 seeds). It now has a line of its own off the ibias diode
+       (doc/failures.rst, notes 77 to 79), with a sigma of 0.75 %. Over 8
+       samples the trip's sigma is 1.4 % and the worst sample lies 2.5 %
+       off, so trip_error stays unmet (note 81). The followers, the replica
+       and the comparator were not resized.
+     - trip_error (8 samples at typ), listed in signoff/pending
    * - P6
      - A recount that moves the code past 0 or 63 wraps round, a negative
        step moves the code the wrong way, and a count of 0 moves it far.
