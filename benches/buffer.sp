@@ -12,7 +12,7 @@ MANOR carrier buffer output pole
 vsup    vdd 0 {vdd}
 ibias   vdd ibias 100u
 * tail DAC at code 16, ndet unloaded
-xbias   ibias vdd 0 0 0 0 vdd ntail nbuf ndiv ndet vdd 0              bias
+xbias   ibias vdd 0 0 0 0 vdd ntail nbuf ndiv ndet nthr vdd 0         bias
 
 * The coil's centre tap holds the tank at vdd, less a few mV across the coil
 * halves, so the pair's gates sit at vdd.

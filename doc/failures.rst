@@ -1011,3 +1011,22 @@ The first CI run with the trim pad at 3.65 um failed DRC of cap_array
 started at the pad's plate, which now starts 0.115 um inside the first
 column's 2 um strap, and the corner of the two left a notch 0.1 um high.
 The bus now starts at whichever of the two lies further out.
+
+83. CI time and CPU with the amplitude mode
+-------------------------------------------
+
+The clean-clone CI run of commit 646e64e took about 40 min for the spec
+check of signoff/manor.toml alone, over the 30 min that CI must keep, and
+its ngspice runs took 252 min of CPU, over the 200 CPU-minutes of the whole
+CI. The run was stopped in its fault runs. Against the run of 2026-12-24
+the whole-circuit bench rose from 38.2 to 65.1 min (22.1 min at its longest
+corner) and the startup bench from 12.0 to 23.3 min, and the amplitude
+(36.8 min), trip (11.5 min) and second power run (3.5 min) are new. The
+tune bench took 65.2 min, so its 4 ps step (note 53) gained nothing in CI.
+A startup run at slow without the detector and comparator took 134 s
+against 160 s with them, so those blocks explain about a sixth of the
+startup bench's rise. The rest of the rise, which came with the carrier
+path's resizing, the threshold line and the tail DAC, was not traced. The
+budget stands unmet in signoff/pending. The next steps are to find the
+rest of the whole and startup benches' rise, to clock the comparator only
+while the amplitude search runs, and to shorten the amplitude bench.

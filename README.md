@@ -63,8 +63,9 @@ chip_density_rules and not counted in logic_route (doc/failures.rst, note
 
 The phase-noise figures are Leeson estimates from the measured tank Q, the
 transient amplitude and a noise factor from .noise of the pair and tail.
-Frequencies are zero-crossing readings of trapezoidal runs at 2 ps with the
-rule's frequency warping mapped out (doc/failures.rst, note 45). The
+Frequencies are zero-crossing readings of trapezoidal runs at 4 ps with the
+rule's frequency warping mapped out (doc/failures.rst, notes 45 and 53), and
+swings are read from a parabola through the extreme samples (note 70). The
 crossings of the corners are in doc/crossings.rst.
 
 | Row | Limit | Figure | Corner | Source | Run |
@@ -252,12 +253,12 @@ The files are arranged as the table below shows.
 | Path | Contents |
 |---|---|
 | spice/ | One hand-written subcircuit per leaf block; manor.spice wires them |
-| rtl/ | Calibration logic (SystemVerilog) and its d_cosim wrapper |
+| rtl/ | Calibration logic and amplitude search (SystemVerilog), the manor_logic top and the d_cosim wrappers |
 | model/ | Real-number model of the VCO and divider (SystemVerilog) and its typical parameters, written by the cal bench |
 | flow/ | OpenROAD flow configuration and constraints of the calibration logic |
 | layout/ | gdstk script of the drawn core, the kit PCell writer, the project's own extraction and the picture script |
 | benches/ | ngspice testbenches and their post scripts |
-| python/manor/ | Waveform reading, frequency, tank Q, Leeson, decisions, device stress, layout rules, model fit, calibration figures, logic and flow reports, datasheet tables (installed as a package) |
+| python/manor/ | Waveform reading, frequency, tank Q, Leeson, decisions, device stress, layout rules, model fit, swing model, calibration figures, amplitude decisions and trip, logic and flow reports, datasheet tables (installed as a package) |
 | tests/ | pytest tests, Icarus testbench, test inputs in tests/cases/, planted faults in tests/faults/ |
 | tools/ | gm/ID tables (tools/gmid, output in doc/gmid), crossing runs, the results table and the datasheet's plots and tables |
 | signoff/ | Sign-off configurations, locked limits and the pending list |
