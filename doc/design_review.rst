@@ -429,7 +429,7 @@ the test or run that covers each.
        DAC's top. A tail at 1.375 times today's would draw about 20.8 mW at
        typ, over the 20 mW of the power row.
      - serious
-     - The carrier path was cut from 13.286 to 9.765 mW at typ (buffer at
+     - The carrier path was cut from 13.286 to 9.736 mW at typ (buffer at
        5.0 mA, both CML dividers resized). The DAC's top code gives about
        1.65 times the tail current of amp = 16 (DC runs of bias and core).
        The amplitude mode's swing row reads
