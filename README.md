@@ -246,32 +246,34 @@ extractions under build/layout), `make rules` (LU.b and wide-metal spacing),
 RUN=<signoff output folder> NAME=<run name>`, which writes the plots and
 tables of doc/datasheet.rst into doc/datasheet/ from a finished run.
 
-The CI run named in section 2 took 1795 s of wall time on 8 cores, 5 s
-under the 30 min that CI must keep: 1549 s of it the spec check of
-signoff/manor.toml and 194 s its three planted faults, with the three analog
-configurations run beside it. The same benches took 1671 s and 1794 s in the
-two CI runs before it, the first with 8 % less ngspice CPU, so the margin is
-thin (doc/failures.rst, note 52). The ngspice runs of signoff/manor.toml took
-152.6 min of CPU, split by bench as the table below shows, from the elapsed
-time that each ngspice run writes to its log. Each ngspice run has one
-thread. The longest run is the whole-circuit bench at fast, 13.7 min, which
-starts after the runs of the rows above it in the locked order
-(doc/failures.rst, notes 44, 45 and 52). The logic bench ran in Icarus in
-3 s of wall time, and the flow bench ran OpenROAD on one thread for 3.6 min.
+CI is over its budget with the amplitude mode. In the CI run named in
+section 2 the spec check of signoff/manor.toml took about 40 min of wall
+time on 8 cores, over the 30 min that CI must keep, and its ngspice runs
+took 252.1 min of CPU, over the 200 CPU-minutes of a whole CI run, so the
+run would not land on a 2-core machine. The budget stands in
+signoff/pending (doc/failures.rst, note 83). The CPU is split by bench in
+the table below, from the elapsed time that each ngspice run writes to its
+log (for the cal bench, the sum that it prints). Each ngspice run has one
+thread, and nothing else ran on the machine. The whole-circuit bench and
+the startup bench doubled against the run of 2026-12-24 (38.2 and 12.0 min
+then), which is the first place to look, and the tune bench gained nothing
+from its 4 ps step.
 
 | Bench | Runs | CPU, min | Longest run, min |
 |---|---|---|---|
-| tune | 6 (two halves at each corner) | 63.5 | 10.7 |
-| whole | 3 | 38.2 | 13.7 |
-| steps | 8 mismatch samples | 15.1 | 2.1 |
-| startup | 9 (slow and 8 mismatch samples) | 12.0 | 1.4 |
-| divide | 4 (three corners and ss at 85 C) | 7.0 | 1.8 |
-| tune_top | 9 (8 mismatch samples and fast at 1.08 V) | 6.5 | 0.9 |
-| cal | 9 (three decks at each corner) | 5.2 | 1.1 |
-| power | 1 | 2.1 | 2.1 |
-| noise | 3 | 1.9 | 0.6 |
-| stress | 3 | 1.2 | 0.4 |
-| flow | 1 (OpenROAD, slow and fast timing) | 3.6 | 3.6 |
+| tune | 6 (two halves at each corner) | 65.2 | 11.2 |
+| whole | 3 | 65.1 | 22.1 |
+| amplitude | 6 (codes 0 and 63 at each corner) | 36.8 | 9.0 |
+| startup | 9 (slow and 8 mismatch samples) | 23.3 | 2.8 |
+| steps | 8 mismatch samples | 15.7 | 2.2 |
+| trip | 11 (8 mismatch samples at typ and the three corners) | 11.5 | 1.2 |
+| cal | 3 (one command a corner, nine decks or more) | 9.8 | 3.4 |
+| power | 2 (code 32, and band code 0 at amp 31) | 7.7 | 4.2 |
+| divide | 4 (three corners and ss at 85 C) | 6.9 | 2.0 |
+| tune_top | 9 (8 mismatch samples and fast at 1.08 V) | 5.9 | 0.8 |
+| noise | 3 | 2.2 | 0.8 |
+| stress | 4 (three corners and fast at amp 24) | 1.8 | 0.6 |
+| buffer | 3 (AC) | under 0.1 | under 0.1 |
 
 ## 6. Files
 
