@@ -175,11 +175,11 @@ transistor corners) are run outside CI and recorded in doc/crossings.rst.
 4. Electrical characteristics
 -----------------------------
 
-The figures of sections 4 to 9 come from the CI run named in the README's
-section 2 (``bash .ci/run`` with an empty HOME on a clean clone of the commit
-"make check runs the four signoff configurations side by side, ...",
-2026-12-24), in which ``signoff run`` ended SIGNOFF PASS on every
-configuration. The varactor's C-V curves come from the separate run of the
+The figures of sections 4 to 10 come from the CI run named in the README's
+section 2 (``bash .ci/run`` with an empty HOME on a clean clone of commit
+78c0fa9, 2026-12-25). Its three analog configurations ended SIGNOFF PASS,
+and the rows of signoff/manor.toml that it left unmet (trip_error and
+swing_model_agreement at fast) stand in signoff/pending. The varactor's C-V curves come from the separate run of the
 cell_varactor testbench that section 5.3 names.
 
 .. include:: datasheet/source.rst

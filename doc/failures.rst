@@ -1025,8 +1025,12 @@ corner) and the startup bench from 12.0 to 23.3 min, and the amplitude
 tune bench took 65.2 min, so its 4 ps step (note 53) gained nothing in CI.
 A startup run at slow without the detector and comparator took 134 s
 against 160 s with them, so those blocks explain about a sixth of the
-startup bench's rise. The rest of the rise, which came with the carrier
-path's resizing, the threshold line and the tail DAC, was not traced. The
-budget stands unmet in signoff/pending. The next steps are to find the
+startup bench's rise. The rest of the rise was not traced.
+
+The next clean-clone CI run, of commit 78c0fa9 with the same benches,
+took about 31 min for the spec check and 209.7 min of ngspice CPU (whole
+53.2, tune 56.4, amplitude 30.1, startup 18.7 min), so the same work varies
+by about 20 % on this machine and both runs are over. The budget stands
+unmet in signoff/pending. The next steps are to find the
 rest of the whole and startup benches' rise, to clock the comparator only
 while the amplitude search runs, and to shorten the amplitude bench.
