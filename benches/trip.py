@@ -5,7 +5,7 @@
 import os
 from pathlib import Path
 
-from manor.amplitude import decisions, load_capacitance, settling_pct, trip_level
+from manor.amplitude import decisions, load_capacitance, ramp_bound, settling_pct, trip_level
 from manor.waveform import read_wrdata
 
 TARGET_V = 1.0
@@ -26,7 +26,11 @@ def main():
     sp, outp, sn, outn = (data[:, column] for column in range(6, 10))
 
     expected = TARGET_V * ratio
-    trip = trip_level(decisions(t, ref, above, level, vdd, start, t1))
+    # A trip outside the ramp is given as the ramp's end, a lower bound of its error
+    found = decisions(t, ref, above, level, vdd, start, t1)
+    outside = len({read for _, _, read in found}) == 1
+    trip = ramp_bound(found) if outside else trip_level(found)
+    print(f"trip_outside_ramp = {int(outside)}")
     print(f"resistor_ratio = {ratio:.4f}")
     print(f"trip_expected_v = {expected:.4f}")
     print(f"trip_swing_v = {trip:.4f}")

@@ -1034,3 +1034,19 @@ by about 20 % on this machine and both runs are over. The budget stands
 unmet in signoff/pending. The next steps are to find the
 rest of the whole and startup benches' rise, to clock the comparator only
 while the amplitude search runs, and to shorten the amplitude bench.
+
+84. Planted fault of the replica read as an error
+-------------------------------------------------
+
+The CI run of commit 78c0fa9 ended SIGNOFF FAIL on its fault check alone:
+with the replica follower gated from the signal side, every decision of the
+trip bench's ramp read above, the post script stopped on "the decisions do
+not start below and end above the threshold", and signoff counts a row
+that gives no value as an error, not as the pass-to-fail that the fault
+must cause. A ramp whose decisions all agree now gives the ramp's end as
+the trip, a lower bound of its error, with trip_outside_ramp = 1, while
+decisions that turn more than once still stop the bench. signoff sim of
+trip at typ, slow and fast on a copy with the patch applied gives 3.96,
+4.96 and 2.83 % (trip_corner_error missed at all three), and 1.51, 1.44 and
+1.61 % without it, as before. The whole CI was not run again after this
+change.

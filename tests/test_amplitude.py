@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from manor.amplitude import decisions, load_capacitance, settling_pct, trip_level
+from manor.amplitude import decisions, load_capacitance, ramp_bound, settling_pct, trip_level
 
 VDD = 1.2
 PERIOD = 25e-9
@@ -192,3 +192,19 @@ def test_judge_search_catches_a_bad_sequence_or_read():
     assert errors == 1 and "comparator read above" in notes[0]
     errors, notes = judge_search([(100e-9, 16, 24)], [0.9], [False], 1.0, 0.02)
     assert errors == 1
+
+
+# A trip outside the ramp, read from either end
+@pytest.mark.parametrize("read, bound", [(True, 0.96), (False, 1.04)])
+def test_ramp_bound_either_end(read, bound):
+    found = [(0, 0.96, read), (1, 1.0, read), (2, 1.04, read)]
+    assert ramp_bound(found) == pytest.approx(bound)
+
+
+def test_ramp_bound_refuses_bad_decisions():
+    with pytest.raises(ValueError):
+        ramp_bound([(0, 0.96, False), (1, 1.0, True)])
+    with pytest.raises(ValueError):
+        ramp_bound([(0, 1.0, True), (1, 0.96, True)])
+    with pytest.raises(ValueError):
+        ramp_bound([(0, 1.0, True)])

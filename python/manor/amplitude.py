@@ -68,6 +68,24 @@ def trip_level(found):
     return 0.5 * (levels[index - 1] + levels[index])
 
 
+def ramp_bound(found):
+    """Level that the trip lies beyond when every decision on a rising ramp reads the same.
+
+    All above puts the trip below the first level, all below puts it above
+    the last one, so the level returned bounds the trip's error from below.
+    Decisions that differ, fewer than 2 or a level that does not rise fail.
+    """
+    if len(found) < 2:
+        raise ValueError(f"{len(found)} decisions, at least 2 needed")
+    levels = np.array([level for _, level, _ in found])
+    reads = {read for _, _, read in found}
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the level does not rise through the decisions")
+    if len(reads) != 1:
+        raise ValueError("the decisions differ, so the trip lies inside the ramp")
+    return float(levels[0] if reads.pop() else levels[-1])
+
+
 def fundamental(t, v, frequency, t_start, t_stop):
     """Complex amplitude of v at frequency over the whole periods in the window."""
     t, v = increasing(t, v)
