@@ -46,6 +46,16 @@ def decisions(t, ref, above, level, vdd, t_start=None, t_stop=None):
     return found
 
 
+def _ramp(found):
+    """Levels and reads of at least two decisions on a level that rises through them."""
+    if len(found) < 2:
+        raise ValueError(f"{len(found)} decisions, at least 2 needed")
+    levels = np.array([level for _, level, _ in found])
+    if np.any(np.diff(levels) <= 0):
+        raise ValueError("the level does not rise through the decisions")
+    return levels, [read for _, _, read in found]
+
+
 def trip_level(found):
     """Level at which the decisions turn from below to above on a rising ramp.
 
@@ -53,12 +63,7 @@ def trip_level(found):
     single turn, and the level must rise through them. The trip is the middle
     of the last level read below and the first read above.
     """
-    if len(found) < 2:
-        raise ValueError(f"{len(found)} decisions, at least 2 needed")
-    levels = np.array([level for _, level, _ in found])
-    reads = [read for _, _, read in found]
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError("the level does not rise through the decisions")
+    levels, reads = _ramp(found)
     turns = [index for index in range(1, len(reads)) if reads[index] != reads[index - 1]]
     if reads[0] or not reads[-1]:
         raise ValueError("the decisions do not start below and end above the threshold")
@@ -75,15 +80,10 @@ def ramp_bound(found):
     the last one, so the level returned bounds the trip's error from below.
     Decisions that differ, fewer than 2 or a level that does not rise fail.
     """
-    if len(found) < 2:
-        raise ValueError(f"{len(found)} decisions, at least 2 needed")
-    levels = np.array([level for _, level, _ in found])
-    reads = {read for _, _, read in found}
-    if np.any(np.diff(levels) <= 0):
-        raise ValueError("the level does not rise through the decisions")
-    if len(reads) != 1:
+    levels, reads = _ramp(found)
+    if len(set(reads)) != 1:
         raise ValueError("the decisions differ, so the trip lies inside the ramp")
-    return float(levels[0] if reads.pop() else levels[-1])
+    return float(levels[0] if reads[0] else levels[-1])
 
 
 def fundamental(t, v, frequency, t_start, t_stop):
