@@ -406,6 +406,12 @@ the en false path sound. The faults found are listed below.
        note 49).
      - flow bench (violations counts the router, the antenna check and every
        other rule of the deck)
+   * - M6
+     - Found later: en high as vdd rises clears no flop; an Icarus run woken
+       in FINISHED, band 5, done high, held them for 50 us.
+     - moderate
+     - Both pin tables require en low as vdd rises.
+     - none; a condition of use
 
 6. Review of the amplitude mode
 -------------------------------
