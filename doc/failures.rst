@@ -1050,3 +1050,24 @@ trip at typ, slow and fast on a copy with the patch applied gives 3.96,
 4.96 and 2.83 % (trip_corner_error missed at all three), and 1.51, 1.44 and
 1.61 % without it, as before. The whole CI was not run again after this
 change.
+
+85. Whole-circuit runs past their time-out on a slower machine
+--------------------------------------------------------------
+
+The clean-clone CI run of commit 345bf06 ended SIGNOFF FAIL with
+function_typ and function giving no value: the whole bench's runs at typ
+and fast had not finished after the bench's 28 min, and the run at slow
+took 1612 s for 158 552 time points. Every bench ran about 1.3 to 1.7
+times longer than in the run of 78c0fa9 (tune 73.1 against 56.4 CPU-min,
+amplitude 50.9 against 30.1, startup 31.5 against 18.7), so the machine was
+slower a thread, and the spec check's ngspice runs took about 320 CPU-min.
+A second clean-clone run of the same commit ran past the 28 min at all
+three corners. A single-thread run of the first 20 ns of the typ deck on
+the idle machine took 12.1 ms a time point, 86 % of it in the matrix load
+(device evaluation). The 28 min had been set against a longest run of
+18.5 min; the whole bench's time-out is now 50 min, and the bench and its
+rows are unchanged. The CPU stays over its budget in signoff/pending (note
+83). For the rest of that rise: the bias block holds 59 of the deck's
+about 345 MOS devices and the deck holds it twice, once as the load
+divider's bias, and the detector and comparator hold 42 more.
+

@@ -282,7 +282,10 @@ from the elapsed time that each ngspice run writes to its log (for the cal
 bench, the sum that it prints). Each ngspice run has one thread, and nothing
 else ran on the machine. The whole-circuit bench and the startup bench rose
 against the run of 2026-12-24 (38.2 and 12.0 min then), which is the first
-place to look, and the tune bench gained little from its 4 ps step.
+place to look, and the tune bench gained little from its 4 ps step. The
+clean-clone runs of 345bf06, on a machine about 1.5 times slower a thread,
+took about 320 min of ngspice CPU in the spec check and ran the whole-circuit
+bench past its 28 min time-out, which is now 50 min (note 85).
 
 | Bench | Runs | CPU, min | Longest run, min |
 |---|---|---|---|
