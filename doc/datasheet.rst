@@ -71,9 +71,9 @@ the table below. Every analog pin is referred to vss.
      - 40 MHz reference clock, CMOS levels
    * - en
      - in
-     - Low holds the VCO off and the logic in reset. A rising edge starts calibration.
-       Must be low while vdd comes up, as the logic has no power-on reset.
-       Calibration starts when en rises with vdd in its range
+     - Low holds the VCO off and the logic in reset. A rising edge with vdd in its
+       range starts calibration. Must be low while vdd comes up, as the logic has
+       no power-on reset
    * - test
      - in
      - Count window of 4 reference cycles in place of 256

@@ -1069,5 +1069,6 @@ the idle machine took 12.1 ms a time point, 86 % of it in the matrix load
 rows are unchanged. The CPU stays over its budget in signoff/pending (note
 83). For the rest of that rise: the bias block holds 59 of the deck's
 about 345 MOS devices and the deck holds it twice, once as the load
-divider's bias, and the detector and comparator hold 42 more.
-
+divider's bias, and the detector and comparator hold 42 more. In the
+clean-clone CI run of 79de857 the whole bench's three runs took 1834 to
+1871 s and CI passed.

@@ -159,7 +159,7 @@ Every analog pin is referred to vss. The pins are listed in the table below.
 | ibias | in | Bias current, 100 uA, sunk from vdd into the macro |
 | vtune | in | Fine-tune voltage from the loop filter, 0.2 V to vdd - 0.2 V |
 | ref | in | 40 MHz reference clock, CMOS levels |
-| en | in | Low holds the VCO off and the logic in reset; a rising edge starts calibration. Must be low while vdd comes up, as the logic has no power-on reset; calibration starts when en rises with vdd in its range |
+| en | in | Low holds the VCO off and the logic in reset; a rising edge with vdd in its range starts calibration. Must be low while vdd comes up, as the logic has no power-on reset |
 | test | in | Count window of 4 reference cycles in place of 256 |
 | target[10:0] | in | Target count, f_target / 10 MHz (950 for 9.5 GHz) |
 | carp, carn | out | Differential carrier into the next divider's input load |
